@@ -1,0 +1,97 @@
+# bocsizer command line
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from bocsizer import banks, design, netlist
+
+LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "draw.py"
+
+
+def summary(record):
+    c, r = record.cbank, record.rbank
+    unit = banks.cmim_ff(c.unit_side_um, c.unit_side_um)
+    small = banks.cmim_ff(c.small_side_um, c.small_side_um)
+    first, second = banks.step_sizes(record)
+    least, greatest = banks.step_range(banks.cbank_steps(record))
+    lines = [
+        f"design record {record.path} for {record.kit}",
+        "",
+        "C bank",
+        f"  thermometer units  {c.units} x {unit:.3f} fF ({c.unit_side_um:g} um square), switch {c.switch_w_um:g}/{c.switch_l_um:g} um",
+        f"  small unit         {small:.3f} fF ({c.small_side_um:g} um square), switch {c.small_switch_w_um:g}/{c.switch_l_um:g} um",
+        f"  fill order         {' '.join(str(k) for k in c.fill_order)}",
+        f"  ccode 0 to 31      {banks.cbank_ff(record, 0):.2f} fF to {banks.cbank_ff(record, 31):.2f} fF",
+        f"  steps              {first:.3f} fF and {second:.3f} fF alternating, least {least:.3f} fF, greatest {greatest:.3f} fF",
+        "",
+        "R bank",
+        f"  fixed rppd         {banks.rppd_ohm(r.fixed_w_um, r.fixed_l_um):.2f} ohm ({r.fixed_w_um:g}/{r.fixed_l_um:g} um)",
+    ]
+    for b in banks.rbank_branches(record):
+        lines.append(
+            f"  bit {b.bit}              {banks.branch_ohm(record, b):8.1f} ohm (rppd {b.rppd_w_um:g}/{b.rppd_l_um:g} um, "
+            f"switch {b.switch_w_um:g}/{b.switch_l_um:g} um in {b.fingers} fingers)")
+    lines.append(f"  rcode 0 to 31      {banks.rbank_ohm(record, 0):.3f} ohm to {banks.rbank_ohm(record, 31):.3f} ohm")
+    return "\n".join(lines)
+
+
+def draw(record, cell, out):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise SystemExit("error: klayout is not on PATH")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("error: PDK_ROOT is not set")
+    env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    command = [klayout, "-zz", "-r", str(LAYOUT_SCRIPT),
+               "-rd", f"record={record.path}", "-rd", f"cell={cell}", "-rd", f"out={out}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0 or not Path(out).is_file():
+        sys.stderr.write(result.stderr)
+        raise SystemExit(f"error: drawing {cell} failed")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bocsizer", description="Sizing tool for optical-modulator driver front ends")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    show = commands.add_parser("summary", help="check the design record and print its bank values")
+    show.add_argument("record")
+
+    write = commands.add_parser("netlist", help="write the cell schematics")
+    write.add_argument("record")
+    write.add_argument("--out", default="build/cells")
+    write.add_argument("--cell", action="append", choices=netlist.CELLS)
+
+    layout = commands.add_parser("layout", help="draw one cell with klayout")
+    layout.add_argument("record")
+    layout.add_argument("cell", choices=netlist.CELLS)
+    layout.add_argument("--out")
+
+    args = parser.parse_args(argv)
+    try:
+        record = design.load(args.record)
+    except design.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    if args.command == "summary":
+        print(summary(record))
+    elif args.command == "netlist":
+        for path in netlist.write_cells(record, args.out, args.cell or netlist.CELLS):
+            print(f"wrote {path}")
+    elif args.command == "layout":
+        out = args.out or f"build/gds/{args.cell}.gds"
+        draw(record, args.cell, out)
+        print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+# Cell drawing entry for klayout -zz
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from bocsizer import design  # noqa: E402
+from bocsizer.layout import cbank, rbank  # noqa: E402
+
+DRAWERS = {"twd_cbank": cbank.draw, "twd_rbank": rbank.draw}
+
+record = design.load(globals()["record"])
+canvas = DRAWERS[globals()["cell"]](record)
+canvas.write(globals()["out"])
+print(f"drew {globals()['cell']} into {globals()['out']}")
