@@ -6,9 +6,16 @@ CELLS := twd_cbank twd_rbank
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 
-.PHONY: all netlists layouts summary test clean
+.PHONY: all setup netlists layouts summary test clean
 
-all: netlists layouts summary
+all: setup netlists layouts summary
+
+# Install the package and its test runner once
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	mkdir -p build && touch $@
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -23,7 +30,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 summary:
 	$(PYTHON) -m bocsizer.cli summary $(RECORD)
 
-test:
+test: setup
 	$(PYTHON) -m pytest
 
 clean:

@@ -1,5 +1,6 @@
 # Tuning banks
 
+import math
 from dataclasses import dataclass
 
 # cap_cmim at tt, from the kit's model card
@@ -53,7 +54,7 @@ def decoder_outputs(value):
 
 def ccode_branches(design, ccode):
     """The C bank branches that a ccode engages: thermometer units by fill order, 15 for the small unit."""
-    if ccode not in CCODES:
+    if type(ccode) is not int or ccode not in CCODES:
         raise ValueError(f"ccode {ccode} is outside 0 to 31")
     outputs = decoder_outputs(ccode >> 1)
     engaged = {design.cbank.fill_order[k] for k, on in enumerate(outputs) if on}
@@ -142,7 +143,7 @@ def rbank_branches(design):
     for bit in range(r.bits):
         scale = 2**bit
         switch_w = r.switch_w_um * scale
-        fingers = max(1, round(switch_w / r.finger_w_um))
+        fingers = max(1, math.ceil(switch_w / r.finger_w_um - 1e-9))
         branches.append(Branch(bit, r.branch_w_um * scale, r.branch_l_um, switch_w, r.switch_l_um, fingers))
     return branches
 

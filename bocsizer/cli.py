@@ -34,7 +34,7 @@ def summary(record):
     for b in banks.rbank_branches(record):
         lines.append(
             f"  bit {b.bit}              {banks.branch_ohm(record, b):8.1f} ohm (rppd {b.rppd_w_um:g}/{b.rppd_l_um:g} um, "
-            f"switch {b.switch_w_um:g}/{b.switch_l_um:g} um in {b.fingers} fingers)")
+            f"switch {b.switch_w_um:g}/{b.switch_l_um:g} um, {b.fingers} x {b.switch_w_um / b.fingers:g} um)")
     lines.append(f"  rcode 0 to 31      {banks.rbank_ohm(record, 0):.3f} ohm to {banks.rbank_ohm(record, 31):.3f} ohm")
     return "\n".join(lines)
 

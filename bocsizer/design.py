@@ -95,8 +95,10 @@ def parse(raw, path=Path("<record>")):
     for name, keys in SCHEMA.items():
         table = raw if name == "" else raw.get(name)
         where = "the top level" if name == "" else f"[{name}]"
-        if not isinstance(table, dict):
+        if table is None:
             raise DesignError(f"{path}: {where} is missing")
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: {where} must be a table")
         values = {}
         for key, kind in keys.items():
             if key not in table:
@@ -104,7 +106,7 @@ def parse(raw, path=Path("<record>")):
             values[key] = _typed(table[key], kind, f"{path}: {where} {key}")
         sections[name] = values
     for key, value in raw.items():
-        known = key in SCHEMA[""] or key in SCHEMA
+        known = key in SCHEMA[""] or (key != "" and key in SCHEMA)
         if not known:
             raise DesignError(f"{path}: unknown key {key} at the top level")
     for name in SCHEMA:
@@ -145,6 +147,11 @@ def check(design):
     path = design.path
     if design.kit != KIT:
         raise DesignError(f"{path}: kit {design.kit} is not supported; only {KIT} is")
+
+    # Check device figures before the values that use them
+    for key, value in design.devices.values.items():
+        if value <= 0:
+            raise DesignError(f"{path}: [devices] {key} must be positive")
 
     # C bank geometry
     c = design.cbank
@@ -187,7 +194,8 @@ def check(design):
     _at_least(r.finger_w_um, NMOS_MIN_W_UM, f"{path}: [rbank] finger_w_um")
 
     # R bank span
-    if len(r.span_ohm) != 2 or not all(isinstance(v, (int, float)) for v in r.span_ohm):
+    numbers = [v for v in r.span_ohm if isinstance(v, (int, float)) and not isinstance(v, bool)]
+    if len(r.span_ohm) != 2 or len(numbers) != 2:
         raise DesignError(f"{path}: [rbank] span_ohm must be two numbers, [rcode 31, rcode 0]")
     low, high = r.span_ohm
     if not 0 < low < high:
@@ -198,8 +206,3 @@ def check(design):
             raise DesignError(
                 f"{path}: [rbank] rcode {code} gives {value:.3f} ohm, "
                 f"more than {SPAN_TOLERANCE:.0%} from {target:g} ohm")
-
-    # Device figures
-    for key, value in design.devices.values.items():
-        if value <= 0:
-            raise DesignError(f"{path}: [devices] {key} must be positive")

@@ -1,0 +1,90 @@
+Design review table
+===================
+
+This table follows every finding of the design review of the twdriver plan, and every case of the second review, to the part of the project that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending`` until it is.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The CI budget did not close. One schematic-level R_LM run with a shift-in and 127 symbols took 2 to 3 minutes, so 40 Monte Carlo samples alone needed 40 to 60 minutes on 2 cores.
+     - high
+     - Benches start the chain at the code under test, the pattern is a 64-symbol de Bruijn sequence of order 3, the transient step is 1 ps at 64 GBd, and the swing comes from one ramped run.
+     - The time of every CI run, which ``.ci/run`` prints on its last line. The timing of one extracted transient comes with the amplifier's AC bench, which is not written yet.
+   * - DR-2
+     - The source, not the replica, set the stage bias. A DC-coupled base line let the source hold the stages off, and a 1 mA replica gave 3.84 mA instead of 6 mA a half-stage.
+     - high
+     - The input is AC-coupled, and a beta-helper replica on IREF = 1.5 mA with a 4x copy of the R bank sets the bias node.
+     - A stage-current figure against IREF in the AC bench at three corners, and the gain row at slow_hot with ``rcode`` 0 and 31. Neither is built yet. The R bank that the replica copies is drawn, and its span is checked by the design record's checks and by ``tests/test_devices.py`` against ngspice.
+   * - DR-3
+     - Q1 rested above BVceo with VCAS from a ratio divider, 1.87 V at fast_cold and 2.37 V at the top of the swing, and nothing checked device voltages.
+     - high
+     - VCAS follows VCC at a fixed drop from a buffer that can sink current, and the row safe_operating_area holds the largest Vce to 2.0 V.
+     - The safe_operating_area row, pending until the swing bench is written.
+   * - DR-4
+     - The stability row could not see the likely oscillation. With 20 pH in series with the Q1 base the cascode's output conductance turned negative near 100 GHz, and far more so through a shared cascode base network in common mode.
+     - high
+     - Each Q1 base has its own damping and decoupling. The stability row takes mu of the differential and the common-mode two-port up to 300 GHz, and a study sweeps 0 pH to 40 pH at each Q1 base.
+     - The stability row and the stability study, both pending until ``twd_cell`` and the stab bench exist.
+   * - DR-5
+     - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
+     - medium
+     - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
+     - The cbank_coverage row and a test that a bench given a wrong initial code prints no figure. Both wait for the C bank bench and the decoder. The code map that they will compare against is ``banks.ccode_branches``, tested in ``tests/test_banks.py``.
+   * - DR-6
+     - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
+     - medium
+     - Sign-off reads the schematics that ``make`` builds into ``build/cells/``, and ``[[rebuilt]]`` holds the committed copies in ``cells/`` equal to them. Both fault patches edit sources.
+     - The lvs and rebuilt checks of ``signoff run``, which pass on ``twd_cbank`` and ``twd_rbank`` now. The faults check waits for the two fault patches.
+   * - DR-7
+     - The gain margin at slow_hot was 0.6 dB with five stages and the R bank near 20 ohm, and each ohm of emitter wiring costs about 0.25 dB.
+     - medium
+     - Six stages to start, the tool keeps 1.5 dB of margin, the R bank spans 12 ohm to 16 ohm, and the stage cells are extracted with ``parasitics = "rc"``.
+     - The span is in the design record and is checked to 1 % at ``rcode`` 0 and 31 when the record loads. The gain row at slow_hot on the rc-extracted netlist is pending until the AC bench is written.
+   * - DR-8
+     - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
+     - low
+     - Fifteen units of about 4.3 fF and a small unit at the cap_cmim minimum with a half-width switch, with both step sizes computed by the tool.
+     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, and ``tests/test_devices.py``, which compares it with ngspice. The cbank_monotonic row waits for the C bank bench.
+
+Project findings while building the banks
+-----------------------------------------
+
+The kit's DRC deck refuses a MIM of 1.14 um square, because rule MIM.f asks for 1.30 um\ :sup:`2` of area a device and 1.14 um squared is 1.2996 um\ :sup:`2`. The small unit is therefore drawn at 1.145 um, and the design record's checks refuse a side whose square is under 1.30 um\ :sup:`2`.
+
+At the small size the cmim PCell draws its TopMetal1 plate 0.06 um beyond the MIM. The TopMetal1 bar that joins the top plates is drawn over the full extent of every plate, or rule TM1.a fails on the sliver.
+
+The review quotes the switch's off-capacitance as 0.73 fF a micrometre of width. An AC analysis of one sg13_lv_nmos at tt with its drain at 0 V gives about 1.0 fF a micrometre, and the design record uses that figure. With it the two C bank steps are 1.114 fF and 1.112 fF (``bocsizer summary`` on the design record).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - R2-1
+     - The decoder and scan chain exist only as ideal XSPICE models. No cell holds them, so every row can pass while the delivered layout has no ``sclk``, ``sdi``, latch or decoder.
+     - Draw transistor-level decoder and scan-chain cells on VDDD, with layout, LVS and extraction, place them in ``twd_core``, and run the C bank bench through them with XSPICE kept as the reference.
+     - Not built yet. The two cells stand in ``signoff/pending`` as ``release:cell:twd_decoder`` and ``release:cell:twd_scan``.
+   * - R2-2
+     - The rated 0.5 Vppd input gives about 2.6 Vppd at the output, which may drive Q1 past 2.0 V at fast_cold, while Vce is checked only at 2 Vppd.
+     - Record the peak Vce of every npn13G2 in the R_LM runs and withhold ``rlm64.rlm`` above 2.0 V, and set the VCAS drop for that swing.
+     - Still open, and listed in ``signoff/pending`` as ``release:bench:rlm64_vce``. The study ``doc/studies/q1_vce_swing.sp`` drives one half stage with an imposed collector swing at fast_cold. Q1 rests at 1.37 V and peaks at 1.83 V for 0.5 V peak and 1.96 V for 0.65 V peak. With the collector 0.05 V higher, as a 10 % lower back termination gives, the peak is 2.01 V, so the case holds by a small margin. In the same study a VCAS drop of 1.33 V instead of 1.35 V kept the peak at 1.99 V. The gain of 5.2 is assumed there, not simulated.
+   * - R2-3
+     - ``vinpp`` = 0.5 can be read as the source's open-circuit voltage, which halves the drive of the R_LM and yield rows.
+     - ``vinpp`` is the differential peak-to-peak voltage delivered to a matched 2x50 ohm input, so the source EMF is twice it, and the bench checks that level on a matched dummy load.
+     - Not built yet. The definition is in the README's bench notes, and the check stands in ``signoff/pending`` as ``release:bench:vinpp_level``.

@@ -1,0 +1,45 @@
+# Command line tests
+
+from bocsizer import banks, cli
+
+
+def test_summary_prints_bank_values(real_design, record_path, capsys):
+    assert cli.main(["summary", str(record_path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert f"design record {record_path} for ihp-sg13g2" in out
+    assert "C bank" in out
+    assert "R bank" in out
+    assert f"{banks.cbank_ff(real_design, 0):.2f} fF to {banks.cbank_ff(real_design, 31):.2f} fF" in out
+    assert "32.11 fF to 66.60 fF" in out
+    assert f"{banks.rbank_ohm(real_design, 0):.3f} ohm to {banks.rbank_ohm(real_design, 31):.3f} ohm" in out
+    assert "15.997 ohm to 12.015 ohm" in out
+    for bit in range(5):
+        assert f"bit {bit} " in out
+
+
+def test_summary_of_nokit_record_fails(cases, capsys):
+    path = cases / "nokit.toml"
+    assert cli.main(["summary", str(path)]) == 2
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.out == ""
+    assert captured.err.startswith(f"error: {path}: kit nokit is not supported")
+    assert len(captured.err.splitlines()) == 1
+
+
+def test_summary_of_missing_record_fails(tmp_path, capsys):
+    path = tmp_path / "absent.toml"
+    assert cli.main(["summary", str(path)]) == 2
+    assert capsys.readouterr().err.startswith(f"error: {path}: no such design record")
+
+
+def test_netlist_writes_cells(record_path, tmp_path, capsys):
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", str(record_path), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    for cell in ("twd_cbank", "twd_rbank"):
+        path = out / f"{cell}.spice"
+        assert path.is_file()
+        assert f"wrote {path}" in printed
