@@ -83,8 +83,8 @@ Cases of the second review
    * - R2-2
      - The rated 0.5 Vppd input gives about 2.6 Vppd at the output, which may drive Q1 past 2.0 V at fast_cold, while Vce is checked only at 2 Vppd.
      - Record the peak Vce of every npn13G2 in the R_LM runs and withhold ``rlm64.rlm`` above 2.0 V, and set the VCAS drop for that swing.
-     - Still open, and listed in ``signoff/pending`` as ``release:bench:rlm64_vce``. The study ``doc/studies/q1_vce_swing.sp`` drives one half stage with an imposed collector swing at fast_cold. Q1 rests at 1.37 V and peaks at 1.83 V for 0.5 V peak and 1.96 V for 0.65 V peak. With the collector 0.05 V higher, as a 10 % lower back termination gives, the peak is 2.01 V, so the case holds by a small margin. In the same study a VCAS drop of 1.33 V instead of 1.35 V kept the peak at 1.99 V. The gain of 5.2 is assumed there, not simulated.
+     - Still open. The project's sign-off configuration holds the row rlm64_vce_peak, which is pending until the rlm64 bench exists. The study ``doc/studies/q1_vce_swing.sp`` drives one half stage with an imposed collector swing at fast_cold. Q1 rests at 1.37 V and peaks at 1.83 V for 0.5 V peak and 1.96 V for 0.65 V peak. With the collector 0.05 V higher, as a 10 % lower back termination gives, the peak is 2.01 V, so the case holds by a small margin. In the same study a VCAS drop of 1.33 V instead of 1.35 V kept the peak at 1.99 V. The gain of 5.2 is assumed there, not simulated.
    * - R2-3
      - ``vinpp`` = 0.5 can be read as the source's open-circuit voltage, which halves the drive of the R_LM and yield rows.
      - ``vinpp`` is the differential peak-to-peak voltage delivered to a matched 2x50 ohm input, so the source EMF is twice it, and the bench checks that level on a matched dummy load.
-     - Not built yet. The definition is in the README's bench notes, and the check stands in ``signoff/pending`` as ``release:bench:vinpp_level``.
+     - Not built yet. The definition is in the README's bench notes, and the project's sign-off configuration holds the row rlm64_input_level, which is pending until the rlm64 bench exists.

@@ -1,7 +1,7 @@
 # C bank layout
 
 from bocsizer import banks
-from bocsizer.layout.kit import Canvas, Switch, VIA, VIA_ENDCAP, tap
+from bocsizer.layout.kit import Canvas, Switch, tap
 
 PITCH = 3.3
 SWITCH_TOP = 4.0
@@ -11,6 +11,7 @@ MIM_BOTTOM = SWITCH_TOP + 1.2
 MIM_PLATE_MARGIN = 0.6
 TOP_PLATE_PATCH = 1.64
 GATE_LABEL_Y = -1.0
+DRAIN_OFFSET = 0.66
 
 
 def draw(design):
@@ -25,11 +26,9 @@ def draw(design):
         k = unit.index
 
         # Place the switch with its drain strip under the column centre
-        probe_x = cx - 0.66
-        switch = Switch(canvas, probe_x, SWITCH_TOP - unit.switch_w_um, unit.switch_w_um, unit.switch_l_um, 1)
-        shift = cx - switch.drains[0].center().x
-        if abs(shift) > 1e-6:
-            raise RuntimeError("nmos PCell strips moved; adjust the column offset")
+        switch = Switch(canvas, cx - DRAIN_OFFSET, SWITCH_TOP - unit.switch_w_um, unit.switch_w_um, unit.switch_l_um, 1)
+        if abs(switch.drains[0].center().x - cx) > 1e-6:
+            raise RuntimeError("the nmos PCell drew its drain strip elsewhere than DRAIN_OFFSET")
         switch.tap_strips(switch.sources, sum(GND_BUS) / 2)
         tap(canvas, switch.active.left - 0.8, sum(GND_BUS) / 2)
         switch.gate(GATE_LABEL_Y - 0.2)

@@ -1,7 +1,7 @@
 # R bank layout
 
 from bocsizer import banks
-from bocsizer.layout.kit import VIA, VIA_ENDCAP, Canvas, Switch, tap
+from bocsizer.layout.kit import VIA_ENDCAP, Canvas, Switch, tap
 
 SWITCH_TOP = 4.0
 GND_BUS = (2.1, 3.0)

@@ -72,6 +72,6 @@ Generated schematics begin with a line that names their generator. GDS, waveform
 
 These rules hold for the benches that are still to be written.
 
-- `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it, and each bench checks the delivered level on a matched dummy load.
-- The R_LM runs record the peak Vce of every npn13G2 and print no `rlm64.rlm` when any exceeds 2.0 V, the top of the model's fitted range.
+- `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it. The R_LM bench prints the level that its source delivers into a matched dummy load as `rlm64.vin_vppd`.
+- The R_LM runs record the peak Vce of every npn13G2 as `rlm64.vce_peak_v` and print no `rlm64.rlm` when any exceeds 2.0 V, the top of the model's fitted range. The VCAS drop is chosen for this swing, not only for the 2 Vppd of the swing row.
 - The decoder and scan chain are drawn as transistor-level cells on VDDD and placed in `twd_core`. The XSPICE models stay as the reference that the C bank bench compares them with.
