@@ -3,7 +3,7 @@
 from bocsizer import banks
 from bocsizer.layout.kit import Canvas, Switch, tap
 
-PITCH = 3.3
+PLATE_SPACE = 0.46
 SWITCH_TOP = 4.0
 GND_BUS = (2.6, 3.0)
 STACK_Y = SWITCH_TOP + 0.35
@@ -20,9 +20,10 @@ def draw(design):
 
     # Order the slots as the decoder fills them
     slots = [units[k] for k in design.cbank.fill_order] + [units[banks.SMALL_UNIT]]
+    pitch = max(u.side_um for u in slots) + 2 * MIM_PLATE_MARGIN + PLATE_SPACE
     plates = []
     for slot, unit in enumerate(slots):
-        cx = slot * PITCH
+        cx = slot * pitch
         k = unit.index
 
         # Place the switch with its drain strip under the column centre
@@ -50,13 +51,13 @@ def draw(design):
     left = min(p.left for p in plates)
     right = max(p.right for p in plates)
     bottom = min(min(p.bottom for p in plates), MIM_BOTTOM)
-    top = max(max(p.top for p in plates), MIM_BOTTOM + TOP_PLATE_PATCH)
+    top = max(max(p.top for p in plates), MIM_BOTTOM + TOP_PLATE_PATCH, MIM_BOTTOM + max(u.side_um for u in slots))
     canvas.box("TopMetal1", left, bottom, right, top)
     canvas.label("TopMetal1", "top", (left + right) / 2, (bottom + top) / 2)
 
     # Run the ground bus over every source and tap
-    bus_left = -PITCH / 2 - 0.2
-    bus_right = (len(slots) - 1) * PITCH + 0.6
+    bus_left = -pitch / 2 - 0.2
+    bus_right = (len(slots) - 1) * pitch + 0.6
     canvas.box("Metal2", bus_left, GND_BUS[0], bus_right, GND_BUS[1])
     canvas.label("Metal2", "gnd", bus_left + 0.3, sum(GND_BUS) / 2)
     return canvas
