@@ -105,7 +105,7 @@ def parse(raw, path=Path("<record>")):
                 raise DesignError(f"{path}: {where} has no {key}")
             values[key] = _typed(table[key], kind, f"{path}: {where} {key}")
         sections[name] = values
-    for key, value in raw.items():
+    for key in raw:
         known = key in SCHEMA[""] or (key != "" and key in SCHEMA)
         if not known:
             raise DesignError(f"{path}: unknown key {key} at the top level")

@@ -20,7 +20,8 @@ def draw(design):
 
     # Order the slots as the decoder fills them
     slots = [units[k] for k in design.cbank.fill_order] + [units[banks.SMALL_UNIT]]
-    pitch = max(u.side_um for u in slots) + 2 * MIM_PLATE_MARGIN + PLATE_SPACE
+    largest = max(u.side_um for u in slots)
+    pitch = largest + 2 * MIM_PLATE_MARGIN + PLATE_SPACE
     plates = []
     for slot, unit in enumerate(slots):
         cx = slot * pitch
@@ -51,7 +52,7 @@ def draw(design):
     left = min(p.left for p in plates)
     right = max(p.right for p in plates)
     bottom = min(min(p.bottom for p in plates), MIM_BOTTOM)
-    top = max(max(p.top for p in plates), MIM_BOTTOM + TOP_PLATE_PATCH, MIM_BOTTOM + max(u.side_um for u in slots))
+    top = max(max(p.top for p in plates), MIM_BOTTOM + TOP_PLATE_PATCH, MIM_BOTTOM + largest)
     canvas.box("TopMetal1", left, bottom, right, top)
     canvas.label("TopMetal1", "top", (left + right) / 2, (bottom + top) / 2)
 
