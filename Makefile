@@ -3,6 +3,7 @@
 PYTHON ?= python3
 RECORD := design/twdriver.toml
 CELLS := twd_cbank twd_rbank
+BENCHES := cbank
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 
@@ -17,12 +18,15 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	mkdir -p build && touch $@
 
-netlists: $(CELLS:%=build/cells/%.spice)
+netlists: $(CELLS:%=build/cells/%.spice) $(BENCHES:%=build/benches/%.sp)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
 build/cells/%.spice: $(SOURCES)
 	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --out build/cells --cell $*
+
+build/benches/%.sp: $(SOURCES)
+	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --bench-out build/benches --bench $*
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m bocsizer.cli layout $(RECORD) $* --out $@

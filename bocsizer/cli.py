@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bocsizer import banks, design, netlist
+from bocsizer import banks, bench, design, netlist
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "draw.py"
 
@@ -64,10 +64,12 @@ def main(argv=None):
     show = commands.add_parser("summary", help="check the design record and print its bank values")
     show.add_argument("record")
 
-    write = commands.add_parser("netlist", help="write the cell schematics")
+    write = commands.add_parser("netlist", help="write the cell schematics and the bench decks")
     write.add_argument("record")
-    write.add_argument("--out", default="build/cells")
+    write.add_argument("--out", default="build/cells", help="folder of the cell schematics")
     write.add_argument("--cell", action="append", choices=netlist.CELLS)
+    write.add_argument("--bench-out", default="build/benches", help="folder of the bench decks")
+    write.add_argument("--bench", action="append", choices=bench.BENCHES)
 
     layout = commands.add_parser("layout", help="draw one cell with klayout")
     layout.add_argument("record")
@@ -84,7 +86,13 @@ def main(argv=None):
     if args.command == "summary":
         print(summary(record))
     elif args.command == "netlist":
-        for path in netlist.write_cells(record, args.out, args.cell or netlist.CELLS):
+        # Write everything when neither cells nor benches are named
+        written = []
+        if args.cell or not args.bench:
+            written += netlist.write_cells(record, args.out, args.cell or netlist.CELLS)
+        if args.bench or not args.cell:
+            written += bench.write_benches(record, args.bench_out, args.bench or bench.BENCHES)
+        for path in written:
             print(f"wrote {path}")
     elif args.command == "layout":
         out = args.out or f"build/gds/{args.cell}.gds"

@@ -57,14 +57,19 @@ def twd_rbank(design):
 WRITERS = {"twd_cbank": twd_cbank, "twd_rbank": twd_rbank}
 
 
-def write_cells(design, folder, cells=CELLS):
+def write_files(design, folder, names, writers, suffix, kind):
+    """Write one file a name into folder with its writer; kind names the file in the error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in cells:
-        if cell not in WRITERS:
-            raise ValueError(f"no schematic writer for cell {cell}")
-        path = folder / f"{cell}.spice"
-        path.write_text(WRITERS[cell](design))
+    for name in names:
+        if name not in writers:
+            raise ValueError(f"no {kind} writer for {name}")
+        path = folder / f"{name}{suffix}"
+        path.write_text(writers[name](design))
         written.append(path)
     return written
+
+
+def write_cells(design, folder, cells=CELLS):
+    return write_files(design, folder, cells, WRITERS, ".spice", "schematic")

@@ -39,12 +39,12 @@ Findings of the design review
      - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
      - medium
      - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
-     - The cbank_coverage row and a test that a bench given a wrong initial code prints no figure. Both wait for the C bank bench and the decoder. The code map that they will compare against is ``banks.ccode_branches``, tested in ``tests/test_banks.py``.
+     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 in the second window, and the bench prints no figure. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The amplifier benches, which start the chain at the code under test with ``sle`` high, are not written yet.
    * - DR-6
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
      - Sign-off reads the schematics that ``make`` builds into ``build/cells/``, and ``[[rebuilt]]`` holds the committed copies in ``cells/`` equal to them. Both fault patches edit sources.
-     - The lvs and rebuilt checks of ``signoff run``, which pass on ``twd_cbank`` and ``twd_rbank`` now. The faults check waits for the two fault patches.
+     - The lvs, rebuilt and faults checks of ``signoff run``. The bench decks are built into ``build/benches/`` too, and ``[[rebuilt]]`` holds the copies in ``benches/`` equal to them. The swapped-decoder patch edits the decoder's table in ``bocsizer/banks.py``, ``make`` rebuilds the cbank deck from it, and the faults check finds cbank_monotonic failing. The halved-emitter patch waits for ``twd_core``.
    * - DR-7
      - The gain margin at slow_hot was 0.6 dB with five stages and the R bank near 20 ohm, and each ohm of emitter wiring costs about 0.25 dB.
      - medium
@@ -54,7 +54,7 @@ Findings of the design review
      - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
      - low
      - Fifteen units of about 4.3 fF and a small unit at the cap_cmim minimum with a half-width switch, with both step sizes computed by the tool.
-     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, and ``tests/test_devices.py``, which compares it with ngspice. The cbank_monotonic row waits for the C bank bench.
+     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, ``tests/test_devices.py``, which compares it with ngspice, and ``tests/test_bench.py``, which holds the cbank bench's 10 GHz steps within 10 % of the hand calculation. The cbank_monotonic row is met at the three corners.
 
 Project findings while building the banks
 -----------------------------------------
@@ -79,7 +79,7 @@ Cases of the second review
    * - R2-1
      - The decoder and scan chain exist only as ideal XSPICE models. No cell holds them, so every row can pass while the delivered layout has no ``sclk``, ``sdi``, latch or decoder.
      - Draw transistor-level decoder and scan-chain cells on VDDD, with layout, LVS and extraction, place them in ``twd_core``, and run the C bank bench through them with XSPICE kept as the reference.
-     - Not built yet. The two cells stand in ``signoff/pending`` as ``release:cell:twd_decoder`` and ``release:cell:twd_scan``.
+     - Not built yet. The XSPICE reference and the Verilog exist, and the C bank bench runs through the XSPICE models. The two transistor-level cells stand in ``signoff/pending`` as ``release:cell:twd_decoder`` and ``release:cell:twd_scan``.
    * - R2-2
      - The rated 0.5 Vppd input gives about 2.6 Vppd at the output, which may drive Q1 past 2.0 V at fast_cold, while Vce is checked only at 2 Vppd.
      - Record the peak Vce of every npn13G2 in the R_LM runs and withhold ``rlm64.rlm`` above 2.0 V, and set the VCAS drop for that swing.

@@ -1,6 +1,9 @@
 # Shared test fixtures
 
 import copy
+import os
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -56,3 +59,35 @@ def changed_design():
         return design.parse(raw_with(*changes), Path("<changed record>"))
 
     return parse
+
+
+def run_ngspice(folder, deck):
+    """Run a deck in folder with the kit's start-up file and return ngspice's output."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
+    spiceinit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"{spiceinit} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+
+    # Run in batch mode on one thread
+    print(f"running ngspice in {folder}")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "deck.out").write_text(output)
+    if result.returncode != 0 or "Error" in output:
+        pytest.fail(f"ngspice returned {result.returncode}:\n{output[-3000:]}")
+    return output
+
+
+@pytest.fixture
+def ngspice():
+    return run_ngspice

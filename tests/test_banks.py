@@ -21,10 +21,17 @@ def test_decoder_is_a_thermometer_code(value):
     assert outputs == (1,) * value + (0,) * (15 - value)
 
 
-def test_decoder_table_counts_its_input():
+def test_decoder_table_turns_on_as_many_outputs_as_table_3_2_1():
     assert len(banks.DECODER_TABLE) == 16
-    for bits, count in banks.DECODER_TABLE.items():
-        assert count == int(bits, 2)
+    for bits, row in banks.DECODER_TABLE.items():
+        assert len(row) == 15
+        assert row.count("1") == int(bits, 2)
+
+
+@pytest.mark.parametrize("value", [3.0, "3", None])
+def test_decoder_input_that_is_not_a_number_fails(value):
+    with pytest.raises(ValueError, match="outside 0 to 15"):
+        banks.decoder_outputs(value)
 
 
 @pytest.mark.parametrize("value", [-1, 16])
@@ -66,6 +73,63 @@ def test_gate_levels_follow_fill_order(changed_design):
 def test_ccode_out_of_range_fails(real_design, ccode):
     with pytest.raises(ValueError, match="outside 0 to 31"):
         banks.ccode_branches(real_design, ccode)
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        banks.code_map(real_design, ccode)
+
+
+def test_decoder_agrees_with_the_code_map(real_design):
+    for ccode in banks.CCODES:
+        assert banks.ccode_branches(real_design, ccode) == banks.code_map(real_design, ccode)
+
+
+def test_code_map_follows_fill_order_without_the_table(changed_design, monkeypatch):
+    record = changed_design(("cbank", "fill_order", REVERSED))
+    monkeypatch.setitem(banks.DECODER_TABLE, "0010", "000000000000011")
+    assert banks.code_map(record, 5) == {14, 13, 15}
+    assert banks.ccode_branches(record, 5) == {1, 0, 15}
+
+
+# Scan chain
+
+def test_scan_word_shifts_rcode_then_ccode_msb_first():
+    word = banks.scan_word(0b00101, 0b11000)
+    print(f"scan word {''.join(map(str, word))}")
+    assert word == [1, 1, 0, 0, 0, 0, 0, 1, 0, 1]
+    assert banks.scan_word(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE) == [1, 0, 0, 0, 0, 1, 0, 0, 0, 0]
+
+
+def test_scan_word_ends_in_chain_order():
+    bits = banks.code_bits(6, 17)
+    word = banks.scan_word(6, 17)
+
+    # The first bit in travels to the far end of the chain
+    assert list(reversed(word)) == [bits[name] for name in banks.SCAN_CHAIN]
+
+
+@pytest.mark.parametrize("ccode, rcode", [(32, 0), (0, 32), (-1, 0), (0, 1.0)])
+def test_code_bits_out_of_range_fails(ccode, rcode):
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        banks.code_bits(ccode, rcode)
+
+
+# Code readback
+
+@pytest.mark.parametrize("ccode, rcode", [(0, 31), (31, 0), (5, 27), (27, 5)])
+def test_read_code_returns_the_code_that_set_the_gates(real_design, ccode, rcode):
+    rbits = [rcode >> k & 1 for k in range(5)]
+    assert banks.read_code(banks.gate_levels(real_design, ccode), rbits) == (ccode, rcode)
+
+
+def test_read_code_counts_units_wherever_they_are():
+    gates = [0] * 16
+    gates[3] = gates[9] = 1
+    assert banks.read_code(gates, [0] * 5) == (4, 0)
+
+
+@pytest.mark.parametrize("gates, resistor_gates", [([0] * 15, [0] * 5), ([0] * 16, [0] * 4)])
+def test_read_code_needs_every_gate(gates, resistor_gates):
+    with pytest.raises(ValueError, match="expected 16 C bank gates and 5 R bank gates"):
+        banks.read_code(gates, resistor_gates)
 
 
 # Device values by hand
@@ -97,6 +161,19 @@ def test_cbank_at_ccode_5(real_design):
     # 4.2968 * 4 / (4.2968 + 4) = 17.1872 / 8.2968 = 2.0715457 fF
     # total 2 * 4.2968 + 2.1497375 + 13 * 2.0715457 = 37.67343 fF
     assert banks.cbank_ff(real_design, 5) == pytest.approx(37.67343, rel=HAND)
+
+
+def test_cbank_at_ccode_5_and_70_ghz(real_design):
+    # Take an engaged unit as C in series with Ron, whose capacitance seen at omega is C / (1 + (omega R C)^2)
+    # unit: omega R C = 2 pi * 70 GHz * 165 ohm * 4.2968 fF = 0.31182, so 4.2968 / 1.097234 = 3.91603 fF
+    # small: 2 pi * 70 GHz * 330 ohm * 2.1497375 fF = 0.31202, so 2.1497375 / 1.097354 = 1.95902 fF
+    # Keep the 13 open units, which are two capacitors in series, at 2.0715457 fF
+    # total 2 * 3.91603 + 1.95902 + 13 * 2.0715457 = 36.72117 fF
+    assert banks.cbank_effective_ff(real_design, 5, 70e9) == pytest.approx(36.72117, rel=HAND)
+
+
+def test_effective_capacitance_tends_to_the_low_frequency_value(real_design):
+    assert banks.cbank_effective_ff(real_design, 31, 1e6) == pytest.approx(banks.cbank_ff(real_design, 31), rel=1e-9)
 
 
 def test_cbank_steps_are_positive(real_design):

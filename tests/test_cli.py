@@ -1,5 +1,7 @@
 # Command line tests
 
+import pytest
+
 from bocsizer import banks, cli
 
 
@@ -34,12 +36,30 @@ def test_summary_of_missing_record_fails(tmp_path, capsys):
     assert capsys.readouterr().err.startswith(f"error: {path}: no such design record")
 
 
-def test_netlist_writes_cells(record_path, tmp_path, capsys):
+def test_netlist_writes_cells_and_benches(record_path, tmp_path, capsys):
     out = tmp_path / "cells"
-    assert cli.main(["netlist", str(record_path), "--out", str(out)]) == 0
+    benches = tmp_path / "benches"
+    assert cli.main(["netlist", str(record_path), "--out", str(out), "--bench-out", str(benches)]) == 0
     printed = capsys.readouterr().out
     print(printed)
     for cell in ("twd_cbank", "twd_rbank"):
         path = out / f"{cell}.spice"
         assert path.is_file()
         assert f"wrote {path}" in printed
+    assert f"wrote {benches / 'cbank.sp'}" in printed
+
+
+def test_netlist_writes_only_the_bench_named(record_path, tmp_path, capsys):
+    out = tmp_path / "cells"
+    benches = tmp_path / "benches"
+    assert cli.main(["netlist", str(record_path), "--out", str(out), "--bench-out", str(benches),
+                     "--bench", "cbank"]) == 0
+    assert (benches / "cbank.sp").read_text().startswith("* cbank bench of twd_cbank")
+    assert not out.exists()
+
+
+def test_netlist_of_unknown_bench_fails(record_path, tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["netlist", str(record_path), "--bench-out", str(tmp_path), "--bench", "nobench"])
+    assert "invalid choice" in capsys.readouterr().err
+

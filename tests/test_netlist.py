@@ -134,5 +134,5 @@ def test_write_cells_writes_both(real_design, tmp_path):
 
 
 def test_write_cells_with_unknown_cell_fails(real_design, tmp_path):
-    with pytest.raises(ValueError, match="no schematic writer for cell twd_nothing"):
+    with pytest.raises(ValueError, match="no schematic writer for twd_nothing"):
         netlist.write_cells(real_design, tmp_path, ["twd_nothing"])

@@ -1,0 +1,192 @@
+# Bench figures from written data
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from bocsizer import banks, bench, design
+
+# Read a gate as high above 90 % of VDDD and low below 10 %; anything between is no code.
+GATE_HIGH = 0.9
+GATE_LOW = 0.1
+
+# Read a branch from its bottom plate's share of the top tone. An engaged plate is held near
+# ground by its switch (about 0.04 at 10 GHz), an open one follows the capacitive divider (about 0.5).
+PLATE_ENGAGED = 0.15
+PLATE_OPEN = 0.3
+
+CBANK_COLUMNS = (["ccode", "rcode", "c_low_ff", "c_high_ff", "supply"]
+                 + [f"gate_g{k}" for k in range(16)] + [f"gate_r{k}" for k in range(5)]
+                 + [f"plate_cb{k}" for k in range(16)])
+
+
+class BenchError(Exception):
+    pass
+
+
+class Withheld(Exception):
+    """The applied code differs from the code under test, so no figure may be printed."""
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file with a header line, as dicts of the named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no data rows")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise BenchError(f"{path} lacks the columns {' '.join(missing)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise BenchError(f"{path} line {number} has {len(words)} fields, the header {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path} line {number} does not parse: {' '.join(words)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} holds a value that is not finite")
+        rows.append(dict(zip(header, values)))
+    return rows
+
+
+def whole(value, what):
+    if value != round(value):
+        raise BenchError(f"{what} {value} is not a whole number")
+    return int(round(value))
+
+
+def gate_bit(level, supply):
+    if level >= GATE_HIGH * supply:
+        return 1
+    if level <= GATE_LOW * supply:
+        return 0
+    return None
+
+
+def applied_code(row):
+    """The code pair that the gate levels of one window apply, or None where a gate is neither high nor low."""
+    supply = row["supply"]
+    if supply <= 0:
+        raise BenchError(f"VDDD reads {supply} V")
+    gates = [gate_bit(row[f"gate_g{k}"], supply) for k in range(16)]
+    resistor_gates = [gate_bit(row[f"gate_r{k}"], supply) for k in range(5)]
+    if None in gates or None in resistor_gates:
+        return None
+    return banks.read_code(gates, resistor_gates)
+
+
+def check_code(rows):
+    """Raise Withheld unless every window applies the code under test."""
+    for slot, row in enumerate(rows):
+        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
+        applied = applied_code(row)
+        if applied != expected:
+            shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
+            raise Withheld(f"window {slot}: the gates apply {shown}, the code under test is "
+                           f"ccode {expected[0]} rcode {expected[1]}")
+
+
+def engaged_branches(row):
+    """Branches read as engaged, and the ones that read as neither engaged nor open."""
+    engaged, unclear = set(), set()
+    for k in range(16):
+        share = row[f"plate_cb{k}"]
+        if share <= PLATE_ENGAGED:
+            engaged.add(k)
+        elif share < PLATE_OPEN:
+            unclear.add(k)
+    return frozenset(engaged), frozenset(unclear)
+
+
+def cbank_figures(rows, record):
+    """Figures of the cbank bench, after the code readback."""
+    check_code(rows)
+    codes = [whole(row["ccode"], "ccode") for row in rows]
+    errors = []
+    steps = []
+
+    # Compare each code's branches with the code map
+    for slot, row in enumerate(rows):
+        engaged, unclear = engaged_branches(row)
+        if unclear or engaged != banks.code_map(record, codes[slot]):
+            errors.append(codes[slot])
+
+    # Compare each code with the one below it
+    for slot in range(1, len(rows)):
+        if codes[slot] != codes[slot - 1] + 1:
+            continue
+        low = rows[slot]["c_low_ff"] - rows[slot - 1]["c_low_ff"]
+        high = rows[slot]["c_high_ff"] - rows[slot - 1]["c_high_ff"]
+        steps.append((codes[slot], low, high))
+        if (low <= 0 or high <= 0) and codes[slot] not in errors:
+            errors.append(codes[slot])
+
+    figures = [
+        ("monotonic_errors", len(errors)),
+        ("steps_checked", len(steps)),
+        ("cbank_min_ff", min(row["c_low_ff"] for row in rows)),
+        ("cbank_max_ff", max(row["c_low_ff"] for row in rows)),
+        ("cbank_high_min_ff", min(row["c_high_ff"] for row in rows)),
+        ("cbank_high_max_ff", max(row["c_high_ff"] for row in rows)),
+    ]
+    if steps:
+        figures += [
+            ("least_step_ff", min(low for _, low, _ in steps)),
+            ("greatest_step_ff", max(low for _, low, _ in steps)),
+            ("least_high_step_ff", min(high for _, _, high in steps)),
+            ("greatest_high_step_ff", max(high for _, _, high in steps)),
+        ]
+        for code, low, high in steps:
+            figures.append((f"step_{code:02d}_ff", low))
+            figures.append((f"high_step_{code:02d}_ff", high))
+    return figures, errors
+
+
+def cbank(data, record):
+    rows = read_table(data, CBANK_COLUMNS)
+    figures, errors = cbank_figures(rows, record)
+    if errors:
+        print(f"cbank: codes that fail the monotonic check: {' '.join(map(str, errors))}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+POSTS = {"cbank": (cbank, bench.CBANK_DATA)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bocsizer.post", description="Print a bench's figures")
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("--record", default="design/twdriver.toml")
+    parser.add_argument("--data", help="the data file; by default the bench's file in $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+
+    function, name = POSTS[args.bench]
+    data = args.data
+    if data is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: neither --data nor SIGNOFF_DIR is given", file=sys.stderr)
+            return 2
+        data = Path(folder) / name
+    try:
+        record = design.load(args.record)
+        function(data, record)
+    except Withheld as reason:
+        print(f"{args.bench}: figures withheld, {reason}", file=sys.stderr)
+        return 1
+    except (BenchError, design.DesignError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
