@@ -143,7 +143,7 @@ def cbank(design, codes=tuple(banks.CCODES), rcode=banks.DEFAULT_RCODE, timing=T
     words = [banks.scan_word(code, rcode) for code in codes]
 
     # Start the chain at the first code, not at reset. Leaving the default code turns eight
-    # units off at once, and their bottom plates take tens of nanoseconds to settle.
+    # units off at once, and their bottom plates were still settling 14 ns later.
     initial = (codes[0], rcode)
     stop = timing.slot_start(len(codes))
     lines = [

@@ -4,8 +4,8 @@ from bocsizer import banks
 
 DELAY = "10p"
 
-# Ramp the switch gates as a driver would. A 10 ps edge pushes so much channel charge onto
-# an opening C unit's bottom plate that its switch conducts below ground for nanoseconds.
+# Ramp the switch gates as a driver would. A 10 ps edge leaves channel charge on an opened
+# C unit's bottom plate, and the unit still read as partly engaged a nanosecond later.
 GATE_EDGE = "100p"
 SUBCKT = "twd_control_xspice"
 

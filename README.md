@@ -84,7 +84,7 @@ The code map engages the first `ccode >> 1` thermometer units of the fill order,
 
 Before it prints anything, the bench reads the applied code back from the gate levels of every window. A gate above 90 % of VDDD is high and one below 10 % is low. If any window applies a code other than the one under test, or a gate is neither high nor low, the bench prints no figure at all.
 
-The chain starts at the first code under test rather than at reset. Leaving the default code switches eight units off at once, and the charge that their switches leave on the bottom plates takes tens of nanoseconds to settle, which lowered the next steps by up to 10 %. For the same reason the XSPICE gate drivers ramp in 100 ps, as a real driver does, rather than in 10 ps.
+The chain starts at the first code under test rather than at reset. Leaving the default code switches eight units off at once, and the charge that their switches leave on the bottom plates was still settling 14 ns later, which lowered the next steps by up to 10 %. For the same reason the XSPICE gate drivers ramp in 100 ps, as a real driver does, rather than in 10 ps.
 
 ## Commands
 
