@@ -1,15 +1,10 @@
 # Device and bank simulations with ngspice
 
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
+from conftest import run_ngspice
 
 from bocsizer import banks, netlist
 
-KIT = "ihp-sg13g2"
 MOS = ".lib cornerMOSlv.lib mos_tt"
 RES = ".lib cornerRES.lib res_typ"
 CAP = ".lib cornerCAP.lib cap_typ"
@@ -22,41 +17,18 @@ GATE_ON_V = 1.2
 PROBE_V = 0.01
 
 
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
-
-
 def simulate(folder, title, libraries, circuit, control):
     """Run one deck in folder and return the values it echoes as 'measured NAME VALUE'."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
-    shutil.copy(spiceinit(), folder / ".spiceinit")
-
-    # Write the deck
     lines = [f"* {title}", *libraries, ".temp 27", *circuit,
              ".control", "set num_threads=1", *control, ".endc", ".end"]
-    (folder / "deck.cir").write_text("\n".join(lines) + "\n")
-
-    # Run ngspice in batch mode
-    print(f"running ngspice in {folder}")
-    env = dict(os.environ, PDK=KIT)
-    result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
+    output = run_ngspice(folder, "\n".join(lines) + "\n")
     measured = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "measured":
             measured[words[1]] = float(words[2])
-    if result.returncode != 0 or not measured:
-        pytest.fail(f"ngspice returned {result.returncode} without a measurement:\n"
-                    f"{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    if not measured:
+        pytest.fail(f"ngspice gave no measurement:\n{output[-3000:]}")
     return measured
 
 
