@@ -84,8 +84,8 @@ def window_loop(codes, rcode, timing, tones, data):
     high_w = f"2*pi*{number(tones.high_hz)}"
     vectors = (["ccode", "rcode", "c_low_ff", "c_high_ff", "supply"] + [f"gate_{g}" for g in gates]
                + [f"plate_{p}" for p in plates])
-    lines = [f"let {name} = vector({count})" for name in vectors]
-    lines.append(f"compose codes values {' '.join(str(c) for c in codes)}")
+    lines = [f"compose ccode values {' '.join(str(c) for c in codes)}"]
+    lines += [f"let {name} = vector({count})" for name in vectors[1:]]
 
     # Correlate the top current with each tone; the bank draws the negative of the source's current
     lines += [
@@ -105,7 +105,6 @@ def window_loop(codes, rcode, timing, tones, data):
         f"  let begin = {number(timing.first_slot)} + slot * {number(timing.slot)} + {number(timing.window_start)}",
         f"  let mask = (time ge begin) * (time lt begin + {number(window)})",
         "  let width = integ(mask)",
-        "  let ccode[slot] = codes[slot]",
         f"  let rcode[slot] = {rcode}",
         "  let total = integ(current_low * mask)",
         f"  let c_low_ff[slot] = 1e15 * total[length(total) - 1] * {scale} / ({low_w})",

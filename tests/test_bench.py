@@ -89,7 +89,7 @@ def test_deck_runs_past_the_last_window(real_design):
     deck = bench.cbank(real_design, codes=[0, 1])
     stop = float(re.search(r"^tran 1p (\S+) 0 0.5p$", deck, re.MULTILINE).group(1))
     assert stop == pytest.approx(bench.TIMING.slot_start(2))
-    assert "compose codes values 0 1" in deck
+    assert "compose ccode values 0 1" in deck
 
 
 def test_no_codes_fails(real_design):
@@ -167,7 +167,7 @@ def test_wrong_code_prints_no_figure(real_design, tmp_path, ngspice, capsys):
     deck = bench.cbank(real_design, codes=[3, 5])
 
     # Shift 3 and 5, but tell the bench that the second window holds 4
-    wrong = deck.replace("compose codes values 3 5", "compose codes values 3 4")
+    wrong = deck.replace("compose ccode values 3 5", "compose ccode values 3 4")
     assert wrong != deck
     data = run_bench(tmp_path, real_design, wrong, ngspice)
     capsys.readouterr()
