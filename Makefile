@@ -2,8 +2,8 @@
 
 PYTHON ?= python3
 RECORD := design/twdriver.toml
-CELLS := twd_cbank twd_rbank
-BENCHES := cbank
+CELLS := twd_cbank twd_rbank twd_cell
+BENCHES := cbank ac
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bocsizer import banks, bench, design, netlist
+from bocsizer import banks, bench, design, line, netlist
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "draw.py"
 
@@ -36,6 +36,28 @@ def summary(record):
             f"  bit {b.bit}              {banks.branch_ohm(record, b):8.1f} ohm (rppd {b.rppd_w_um:g}/{b.rppd_l_um:g} um, "
             f"switch {b.switch_w_um:g}/{b.switch_l_um:g} um, {b.fingers} x {b.switch_w_um / b.fingers:g} um)")
     lines.append(f"  rcode 0 to 31      {banks.rbank_ohm(record, 0):.3f} ohm to {banks.rbank_ohm(record, 31):.3f} ohm")
+
+    # Unit cell and amplifier
+    cell, amp, ln = record.cell, record.amplifier, record.line
+    base_c = ln.base_c_ff + ln.stage_input_ff
+    collector_c = ln.collector_c_ff + ln.stage_output_ff + ln.padding_ff
+    lines += [
+        "",
+        "Unit cell",
+        f"  Q2 and Q1          npn13G2 Nx = {cell.q2_nx} and {cell.q1_nx}",
+        f"  damping            {banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um):.1f} ohm ({cell.damp_w_um:g}/{cell.damp_l_um:g} um)",
+        f"  decoupling         {banks.cmim_ff(cell.decoupling_side_um, cell.decoupling_side_um):.0f} fF "
+        f"({cell.decoupling_side_um:g} um square)",
+        f"  emitter path       about {cell.emitter_path_ph:g} pH",
+        "",
+        "Amplifier",
+        f"  stages             {amp.stages}",
+        f"  bias               IREF {amp.iref_ma:g} mA, {design.stage_ma(record):g} mA a half-stage, VCAS at VCC - {amp.vcas_drop_v:g} V",
+        f"  base line          {ln.base_l_ph:g} pH on {base_c:g} fF: {line.impedance_ohm(ln.base_l_ph, base_c):.1f} ohm, "
+        f"{line.delay_ps(ln.base_l_ph, base_c):.3f} ps, cutoff {line.cutoff_ghz(ln.base_l_ph, base_c):.0f} GHz",
+        f"  collector line     {ln.collector_l_ph:g} pH on {collector_c:g} fF: {line.impedance_ohm(ln.collector_l_ph, collector_c):.1f} ohm, "
+        f"{line.delay_ps(ln.collector_l_ph, collector_c):.3f} ps, cutoff {line.cutoff_ghz(ln.collector_l_ph, collector_c):.0f} GHz",
+    ]
     return "\n".join(lines)
 
 

@@ -88,11 +88,23 @@ def decoder(design):
     return lines
 
 
+def parameter_bits():
+    """Each scan bit as an expression of the deck's parameters ccode and rcode."""
+    bits = {}
+    for code, prefix in (("ccode", "c"), ("rcode", "k")):
+        for k in range(5):
+            bits[f"{prefix}{k}"] = f"{{floor({code}/{2**k})-2*floor({code}/{2**(k + 1)})}}"
+    return bits
+
+
 def subcircuit(design, initial=None):
-    """The XSPICE control path, starting at the code pair initial (the default code when None)."""
+    """The XSPICE control path, starting at the code pair initial (the default code when None).
+
+    With initial = "parameters" it starts at the code that the deck's .param ccode and rcode give.
+    """
     if initial is None:
         initial = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
-    start = banks.code_bits(*initial)
+    start = parameter_bits() if initial == "parameters" else banks.code_bits(*initial)
     default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     lines = [f".subckt {SUBCKT} {' '.join(ports(design))}"]
 

@@ -16,6 +16,9 @@ RPPD_MIN_L_UM = 0.5
 NMOS_MIN_W_UM = 0.15
 NMOS_MIN_L_UM = 0.13
 
+# npn13G2 model card: emitter count it scales over
+NPN_NX = range(1, 11)
+
 # Tolerances of the record's targets
 UNIT_TARGET_TOLERANCE = 0.02
 SPAN_TOLERANCE = 0.01
@@ -47,6 +50,36 @@ SCHEMA = {
         "switch_on_ohm_um": float,
         "switch_off_ff_per_um": float,
     },
+    "cell": {
+        "q1_nx": int,
+        "q2_nx": int,
+        "damp_w_um": float,
+        "damp_l_um": float,
+        "decoupling_side_um": float,
+        "emitter_path_ph": float,
+    },
+    "amplifier": {
+        "stages": int,
+        "iref_ma": float,
+        "replica_nx": int,
+        "follower_nx": int,
+        "follower_load_ohm": float,
+        "pulldown_ohm": float,
+        "decoupling_pf": float,
+        "vcas_drop_v": float,
+    },
+    "line": {
+        "base_l_ph": float,
+        "collector_l_ph": float,
+        "series_ohm": float,
+        "base_c_ff": float,
+        "collector_c_ff": float,
+        "padding_ff": float,
+        "stage_input_ff": float,
+        "stage_output_ff": float,
+        "z0_ohm": float,
+        "coupling_pf": float,
+    },
 }
 
 
@@ -73,6 +106,9 @@ class Design:
     cbank: Section
     rbank: Section
     devices: Section
+    cell: Section
+    amplifier: Section
+    line: Section
 
 
 def load(path):
@@ -121,6 +157,9 @@ def parse(raw, path=Path("<record>")):
         cbank=Section("cbank", sections["cbank"]),
         rbank=Section("rbank", sections["rbank"]),
         devices=Section("devices", sections["devices"]),
+        cell=Section("cell", sections["cell"]),
+        amplifier=Section("amplifier", sections["amplifier"]),
+        line=Section("line", sections["line"]),
     )
     check(design)
     return design
@@ -206,3 +245,52 @@ def check(design):
             raise DesignError(
                 f"{path}: [rbank] rcode {code} gives {value:.3f} ohm, "
                 f"more than {SPAN_TOLERANCE:.0%} from {target:g} ohm")
+
+    # Unit cell devices
+    cell = design.cell
+    for key in ("q1_nx", "q2_nx"):
+        if cell.values[key] not in NPN_NX:
+            raise DesignError(f"{path}: [cell] {key} is {cell.values[key]}; npn13G2 takes 1 to 10 emitters")
+    _at_least(cell.damp_w_um, RPPD_MIN_W_UM, f"{path}: [cell] damp_w_um")
+    _at_least(cell.damp_l_um, RPPD_MIN_L_UM, f"{path}: [cell] damp_l_um")
+    _at_least(cell.decoupling_side_um, CMIM_MIN_UM, f"{path}: [cell] decoupling_side_um")
+    if cell.decoupling_side_um > CMIM_MAX_UM:
+        raise DesignError(f"{path}: [cell] decoupling_side_um is {cell.decoupling_side_um:g}, above the maximum of {CMIM_MAX_UM:g}")
+
+    if cell.emitter_path_ph < 0:
+        raise DesignError(f"{path}: [cell] emitter_path_ph must not be negative")
+
+    # Amplifier and bias
+    amp = design.amplifier
+    if amp.stages < 1:
+        raise DesignError(f"{path}: [amplifier] stages must be at least 1")
+    if amp.iref_ma <= 0:
+        raise DesignError(f"{path}: [amplifier] iref_ma must be positive")
+    for key in ("replica_nx", "follower_nx"):
+        if amp.values[key] not in NPN_NX:
+            raise DesignError(f"{path}: [amplifier] {key} is {amp.values[key]}; npn13G2 takes 1 to 10 emitters")
+    if cell.q2_nx % amp.replica_nx:
+        raise DesignError(
+            f"{path}: [amplifier] replica_nx {amp.replica_nx} must divide [cell] q2_nx {cell.q2_nx}, "
+            "because the replica's emitter resistor is that many R banks in series")
+    for key in ("follower_load_ohm", "pulldown_ohm", "decoupling_pf", "vcas_drop_v"):
+        if amp.values[key] <= 0:
+            raise DesignError(f"{path}: [amplifier] {key} must be positive")
+
+    # Line model
+    line = design.line
+    for key in ("base_l_ph", "collector_l_ph", "z0_ohm", "coupling_pf"):
+        if line.values[key] <= 0:
+            raise DesignError(f"{path}: [line] {key} must be positive")
+    for key in ("series_ohm", "base_c_ff", "collector_c_ff", "padding_ff", "stage_input_ff", "stage_output_ff"):
+        if line.values[key] < 0:
+            raise DesignError(f"{path}: [line] {key} must not be negative")
+
+
+def replica_ratio(design):
+    """Stage current over IREF: the replica's emitter resistor is this many R banks in series."""
+    return design.cell.q2_nx // design.amplifier.replica_nx
+
+
+def stage_ma(design):
+    return design.amplifier.iref_ma * replica_ratio(design)

@@ -4,7 +4,11 @@ from pathlib import Path
 
 from bocsizer import banks
 
-CELLS = ("twd_cbank", "twd_rbank")
+CELLS = ("twd_cbank", "twd_rbank", "twd_cell")
+
+# Halves of a stage: input port, output port and inner net suffix. A half inverts, so the
+# half driven by inp feeds outn.
+HALVES = (("inp", "outn", "p"), ("inn", "outp", "n"))
 
 
 def header(cell, design):
@@ -37,24 +41,54 @@ def twd_cbank(design):
     return "\n".join(lines) + "\n"
 
 
-def twd_rbank(design):
+def rbank_lines(design, name="twd_rbank", bottom="gnd", bulk="gnd"):
+    """The R bank as a subcircuit whose resistors and switches return to bottom, with their bulk on bulk."""
     r = design.rbank
-    lines = [header("twd_rbank", design), f".subckt twd_rbank {' '.join(rbank_ports(design))}"]
+    ports = ["top", bottom] + rbank_ports(design)[2:]
+    lines = [f".subckt {name} {' '.join(ports)}"]
 
     # Add the fixed resistor
-    lines.append(f"XRF top gnd gnd rppd w={microns(r.fixed_w_um)} l={microns(r.fixed_l_um)}")
+    lines.append(f"XRF top {bottom} {bulk} rppd w={microns(r.fixed_w_um)} l={microns(r.fixed_l_um)}")
 
     # Add one switched branch a bit
     for b in banks.rbank_branches(design):
         k = b.bit
-        lines.append(f"XR{k} top rb{k} gnd rppd w={microns(b.rppd_w_um)} l={microns(b.rppd_l_um)}")
+        lines.append(f"XR{k} top rb{k} {bulk} rppd w={microns(b.rppd_w_um)} l={microns(b.rppd_l_um)}")
         lines.append(
-            f"XM{k} rb{k} r{k} gnd gnd sg13_lv_nmos w={microns(b.switch_w_um)} l={microns(b.switch_l_um)} ng={b.fingers}")
-    lines.append(".ends twd_rbank")
+            f"XM{k} rb{k} r{k} {bottom} {bulk} sg13_lv_nmos w={microns(b.switch_w_um)} l={microns(b.switch_l_um)} ng={b.fingers}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def twd_rbank(design):
+    return "\n".join([header("twd_rbank", design)] + rbank_lines(design)) + "\n"
+
+
+def cell_ports(design):
+    return ["inp", "inn", "outp", "outn", "vcas", "gnd"] + cbank_ports()[2:] + rbank_ports(design)[2:]
+
+
+def twd_cell(design):
+    cell = design.cell
+    gates = " ".join(cbank_ports()[2:])
+    resistor_gates = " ".join(rbank_ports(design)[2:])
+    side = microns(cell.decoupling_side_um)
+    lines = [header("twd_cell", design), f".subckt twd_cell {' '.join(cell_ports(design))}"]
+
+    # Add one cascode half a side
+    for base, collector, half in HALVES:
+        emitter, middle, cascode = f"e{half}", f"m{half}", f"b{half}"
+        lines.append(f"XQ2{half} {middle} {base} {emitter} gnd npn13G2 Nx={cell.q2_nx}")
+        lines.append(f"XQ1{half} {collector} {cascode} {middle} gnd npn13G2 Nx={cell.q1_nx}")
+        lines.append(f"XRD{half} vcas {cascode} gnd rppd w={microns(cell.damp_w_um)} l={microns(cell.damp_l_um)}")
+        lines.append(f"XCD{half} {cascode} gnd cap_cmim w={side} l={side}")
+        lines.append(f"XCB{half} {emitter} gnd {gates} twd_cbank")
+        lines.append(f"XRB{half} {emitter} gnd {resistor_gates} twd_rbank")
+    lines.append(".ends twd_cell")
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"twd_cbank": twd_cbank, "twd_rbank": twd_rbank}
+WRITERS = {"twd_cbank": twd_cbank, "twd_rbank": twd_rbank, "twd_cell": twd_cell}
 
 
 def write_files(design, folder, names, writers, suffix, kind):

@@ -149,16 +149,84 @@ def cbank_figures(rows, record):
     return figures, errors
 
 
+def crossing_hz(rows, level, start_hz):
+    """First frequency above start_hz where the response falls to level, interpolated in dB over log frequency."""
+    above = [row for row in rows if row["hz"] >= start_hz]
+    for low, high in zip(above, above[1:]):
+        if low["response"] > level >= high["response"]:
+            a, b = (20 * math.log10(row["response"]) for row in (low, high))
+            share = (a - 20 * math.log10(level)) / (a - b)
+            return math.exp(math.log(low["hz"]) + share * (math.log(high["hz"]) - math.log(low["hz"])))
+    return None
+
+
+def ac_figures(point_rows, sweep_rows, record):
+    """Figures of the ac bench, after the code readback."""
+    if len(point_rows) != 1:
+        raise BenchError(f"the operating point file holds {len(point_rows)} rows, not 1")
+    check_code(point_rows)
+    row = point_rows[0]
+    stages = record.amplifier.stages
+    currents = [row[f"stage_{side}_{k}_ma"] for k in range(1, stages + 1) for side in bench.SIDES]
+    cascodes = [row[f"q1_vce_{side}_{k}"] for k in range(1, stages + 1) for side in bench.SIDES]
+
+    # Read gain at the sweep's first point, which must be the midband frequency, and bandwidth from the rest
+    hertz = [r["hz"] for r in sweep_rows]
+    if any(b <= a for a, b in zip(hertz, hertz[1:])) or any(r["response"] <= 0 for r in sweep_rows):
+        raise BenchError("the sweep's frequencies do not rise or its response is not positive")
+    if not math.isclose(hertz[0], bench.MIDBAND_HZ, rel_tol=1e-6):
+        raise BenchError(f"the sweep starts at {hertz[0]:g} Hz, not at the midband frequency")
+    midband = sweep_rows[0]["response"]
+    corner = crossing_hz(sweep_rows, midband / math.sqrt(2), bench.MIDBAND_HZ)
+    if corner is None:
+        raise BenchError(f"the response stays within 3 dB of its midband value up to {hertz[-1] / 1e9:g} GHz")
+
+    mean = sum(currents) / len(currents)
+    return [
+        ("applied_ccode", whole(row["ccode"], "ccode")),
+        ("applied_rcode", whole(row["rcode"], "rcode")),
+        ("gain_db", 20 * math.log10(midband)),
+        ("bw_ghz", corner / 1e9),
+        ("power_w", row["power_w"]),
+        ("stage_ma", mean),
+        ("stage_min_ma", min(currents)),
+        ("stage_max_ma", max(currents)),
+        ("stage_over_iref", mean / record.amplifier.iref_ma),
+        ("q1_vce_min_v", min(cascodes)),
+        ("q1_vce_max_v", max(cascodes)),
+    ]
+
+
+def ac_columns(record):
+    stages = range(1, record.amplifier.stages + 1)
+    return (["ccode", "rcode", "supply", "power_w"]
+            + [f"gate_g{k}" for k in range(16)] + [f"gate_r{k}" for k in range(5)]
+            + [f"stage_{side}_{k}_ma" for k in stages for side in bench.SIDES]
+            + [f"q1_vce_{side}_{k}" for k in stages for side in bench.SIDES])
+
+
+def ac(data, record):
+    data = Path(data)
+    point_rows = read_table(data.parent / bench.AC_POINT_DATA, ac_columns(record))
+    sweep_rows = read_table(data, ["hz", "response"])
+    for name, value in ac_figures(point_rows, sweep_rows, record):
+        show(name, value)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def cbank(data, record):
     rows = read_table(data, CBANK_COLUMNS)
     figures, errors = cbank_figures(rows, record)
     if errors:
         print(f"cbank: codes that fail the monotonic check: {' '.join(map(str, errors))}")
     for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        show(name, value)
 
 
-POSTS = {"cbank": (cbank, bench.CBANK_DATA)}
+POSTS = {"cbank": (cbank, bench.CBANK_DATA), "ac": (ac, bench.AC_DATA)}
 
 
 def main(argv=None):

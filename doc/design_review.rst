@@ -19,27 +19,27 @@ Findings of the design review
      - The CI budget did not close. One schematic-level R_LM run with a shift-in and 127 symbols took 2 to 3 minutes, so 40 Monte Carlo samples alone needed 40 to 60 minutes on 2 cores.
      - high
      - Benches start the chain at the code under test, the pattern is a 64-symbol de Bruijn sequence of order 3, the transient step is 1 ps at 64 GBd, and the swing comes from one ramped run.
-     - The time of every CI run, which ``.ci/run`` prints on its last line. The timing of one extracted transient comes with the amplifier's AC bench, which is not written yet.
+     - The time of every CI run, which ``.ci/run`` prints on its last line, and the README's design notes. One transient of the six extracted stages, 1.3 ns at a 1 ps maximum step, took 114 s of one thread at tt, against 11.6 s on the schematic. At that rate the 12 R_LM runs and 40 Monte Carlo samples need about 76 minutes on 2 cores against 17 planned, so the budget does not close yet and stands in ``signoff/pending`` as ``release:budget:transient``.
    * - DR-2
      - The source, not the replica, set the stage bias. A DC-coupled base line let the source hold the stages off, and a 1 mA replica gave 3.84 mA instead of 6 mA a half-stage.
      - high
      - The input is AC-coupled, and a beta-helper replica on IREF = 1.5 mA with a 4x copy of the R bank sets the bias node.
-     - A stage-current figure against IREF in the AC bench at three corners, and the gain row at slow_hot with ``rcode`` 0 and 31. Neither is built yet. The R bank that the replica copies is drawn, and its span is checked by the design record's checks and by ``tests/test_devices.py`` against ngspice.
+     - The ac bench prints ``stage_over_iref``. On the extracted cells it read 3.66 at tt, 3.59 at slow_hot and 3.68 at fast_cold, against 4, because the extracted emitter wiring and ground return add about 2.5 ohm to each stage's R bank that the replica's schematic copies lack. The gain row is met at slow_hot with ``rcode`` 0 (12.04 dB) and 31 (13.12 dB). ``tests/test_bench_ac.py`` holds the schematic bench's stage current within 5 % of four times IREF. The first replica, without its own cascode, ran 0.5 V higher than the stage's Q2 and gave 3.4 mA at tt, so the replica now has its own cascode on VCAS.
    * - DR-3
      - Q1 rested above BVceo with VCAS from a ratio divider, 1.87 V at fast_cold and 2.37 V at the top of the swing, and nothing checked device voltages.
      - high
      - VCAS follows VCC at a fixed drop from a buffer that can sink current, and the row safe_operating_area holds the largest Vce to 2.0 V.
-     - The safe_operating_area row, pending until the swing bench is written.
+     - The safe_operating_area row, pending until the swing bench is written. The ac bench prints Q1's resting Vce, which read 1.40 V to 1.41 V at tt, 1.38 V to 1.39 V at slow_hot and 1.43 V to 1.44 V at fast_cold on the extracted cells, with VCAS at VCC less 1.35 V from a bench source.
    * - DR-4
      - The stability row could not see the likely oscillation. With 20 pH in series with the Q1 base the cascode's output conductance turned negative near 100 GHz, and far more so through a shared cascode base network in common mode.
      - high
      - Each Q1 base has its own damping and decoupling. The stability row takes mu of the differential and the common-mode two-port up to 300 GHz, and a study sweeps 0 pH to 40 pH at each Q1 base.
-     - The stability row and the stability study, both pending until ``twd_cell`` and the stab bench exist.
+     - ``twd_cell`` gives each Q1 base its own 20 ohm damping resistor and 0.30 pF decoupling MIM, and ``tests/test_netlist.py`` checks that the halves share neither. The stability row and the stability study are pending until the stab bench exists. The design record states the emitter path as about 28 pH from its drawn length, for the study to add.
    * - DR-5
      - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
      - medium
      - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
-     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 in the second window, and the bench prints no figure. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The amplifier benches, which start the chain at the code under test with ``sle`` high, are not written yet.
+     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 in the second window, and the bench prints no figure. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_bench_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
    * - DR-6
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
@@ -49,7 +49,7 @@ Findings of the design review
      - The gain margin at slow_hot was 0.6 dB with five stages and the R bank near 20 ohm, and each ohm of emitter wiring costs about 0.25 dB.
      - medium
      - Six stages to start, the tool keeps 1.5 dB of margin, the R bank spans 12 ohm to 16 ohm, and the stage cells are extracted with ``parasitics = "rc"``.
-     - The span is in the design record and is checked to 1 % at ``rcode`` 0 and 31 when the record loads. The gain row at slow_hot on the rc-extracted netlist is pending until the AC bench is written.
+     - The span is in the design record and is checked to 1 % at ``rcode`` 0 and 31 when the record loads. ``twd_cell`` is extracted with ``parasitics = "rc"``, and the gain row on that netlist is met at every corner and extreme code, least 12.04 dB at slow_hot with ``rcode`` 0. That is 2.04 dB of margin with six stages, where five would leave about 0.5 dB, and the design record states the choice.
    * - DR-8
      - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
      - low

@@ -19,6 +19,11 @@ def test_summary_prints_bank_values(real_design, record_path, capsys):
     for bit in range(5):
         assert f"bit {bit} " in out
 
+    # Line figures by hand: 62.5 pH on 25 fF is 50 ohm, 1.25 ps, and 1 / (pi * 1.25 ps) = 255 GHz
+    assert "6 mA a half-stage" in out
+    assert "base line          62.5 pH on 25 fF: 50.0 ohm, 1.250 ps, cutoff 255 GHz" in out
+    assert "collector line     62.5 pH on 25 fF: 50.0 ohm" in out
+
 
 def test_summary_of_nokit_record_fails(cases, capsys):
     path = cases / "nokit.toml"

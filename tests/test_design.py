@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bocsizer import design
+from bocsizer import design, line
 
 UNITS = list(range(15))
 
@@ -61,13 +61,16 @@ def test_empty_key_at_top_level_fails(raw_record):
     fails(raw_record, "unknown key  at the top level")
 
 
-@pytest.mark.parametrize("section", ["cbank", "rbank", "devices"])
+SECTIONS = ["cbank", "rbank", "devices", "cell", "amplifier", "line"]
+
+
+@pytest.mark.parametrize("section", SECTIONS)
 def test_unknown_key_in_section_fails(raw_record, section):
     raw_record[section]["colour"] = "blue"
     fails(raw_record, f"unknown key colour in [{section}]")
 
 
-@pytest.mark.parametrize("section", ["cbank", "rbank", "devices"])
+@pytest.mark.parametrize("section", SECTIONS)
 def test_missing_section_fails(raw_record, section):
     del raw_record[section]
     fails(raw_record, f"[{section}] is missing")
@@ -162,6 +165,26 @@ PAST_LIMITS = [
          "[devices] switch_off_ff_per_um must be positive"),
     past("on resistance zero", [("devices", "switch_on_ohm_um", 0.0)], "[devices] switch_on_ohm_um must be positive"),
     past("span bool", [("rbank", "span_ohm", [True, 16.0])], "span_ohm must be two numbers"),
+    past("q1 nx 0", [("cell", "q1_nx", 0)], "[cell] q1_nx is 0; npn13G2 takes 1 to 10 emitters"),
+    past("q2 nx 11", [("cell", "q2_nx", 11)], "[cell] q2_nx is 11; npn13G2 takes 1 to 10 emitters"),
+    past("damp w", [("cell", "damp_w_um", 0.49)], "[cell] damp_w_um is 0.49, below the minimum of 0.5"),
+    past("damp l", [("cell", "damp_l_um", 0.49)], "[cell] damp_l_um is 0.49, below the minimum of 0.5"),
+    past("decoupling small", [("cell", "decoupling_side_um", 1.139)],
+         "[cell] decoupling_side_um is 1.139, below the minimum of 1.14"),
+    past("decoupling large", [("cell", "decoupling_side_um", 75.01)],
+         "[cell] decoupling_side_um is 75.01, above the maximum of 75"),
+    past("stages 0", [("amplifier", "stages", 0)], "[amplifier] stages must be at least 1"),
+    past("iref 0", [("amplifier", "iref_ma", 0.0)], "[amplifier] iref_ma must be positive"),
+    past("replica nx 0", [("amplifier", "replica_nx", 0)], "[amplifier] replica_nx is 0; npn13G2 takes 1 to 10 emitters"),
+    past("follower nx 11", [("amplifier", "follower_nx", 11)],
+         "[amplifier] follower_nx is 11; npn13G2 takes 1 to 10 emitters"),
+    past("replica nx 3", [("amplifier", "replica_nx", 3)], "replica_nx 3 must divide [cell] q2_nx 4"),
+    past("vcas drop 0", [("amplifier", "vcas_drop_v", 0.0)], "[amplifier] vcas_drop_v must be positive"),
+    past("pulldown 0", [("amplifier", "pulldown_ohm", 0.0)], "[amplifier] pulldown_ohm must be positive"),
+    past("base l 0", [("line", "base_l_ph", 0.0)], "[line] base_l_ph must be positive"),
+    past("coupling 0", [("line", "coupling_pf", 0.0)], "[line] coupling_pf must be positive"),
+    past("padding negative", [("line", "padding_ff", -0.01)], "[line] padding_ff must not be negative"),
+    past("series negative", [("line", "series_ohm", -0.01)], "[line] series_ohm must not be negative"),
 ]
 
 
@@ -192,6 +215,11 @@ INSIDE_LIMITS = {
     "rcode 0 under": [("rbank", "span_ohm", [12.0, 16.15])],
     "rcode 0 over": [("rbank", "span_ohm", [12.0, 15.84])],
     "off capacitance small": [("devices", "switch_off_ff_per_um", 1e-6)],
+    "q1 nx 1": [("cell", "q1_nx", 1)],
+    "q2 nx 10": [("cell", "q2_nx", 10), ("amplifier", "replica_nx", 2)],
+    "replica nx 2": [("amplifier", "replica_nx", 2)],
+    "stages 1": [("amplifier", "stages", 1)],
+    "lossless line": [("line", "series_ohm", 0.0), ("line", "padding_ff", 0.0)],
 }
 
 
@@ -200,3 +228,20 @@ def test_limit_just_inside_passes(changed_design, changes):
     record = changed_design(*changes)
     for section, key, value in changes:
         assert getattr(record, section).values[key] == value
+
+
+# Bias and line model
+
+def test_stage_current_is_iref_times_replica_ratio(real_design):
+    assert design.replica_ratio(real_design) == 4
+    assert design.stage_ma(real_design) == pytest.approx(6.0)
+
+
+def test_record_lines_are_matched_with_equal_delay(real_design):
+    ln = real_design.line
+    base_c = ln.base_c_ff + ln.stage_input_ff
+    collector_c = ln.collector_c_ff + ln.stage_output_ff
+    print(f"base {ln.base_l_ph} pH on {base_c} fF, collector {ln.collector_l_ph} pH on {collector_c} fF + {ln.padding_ff} fF")
+    assert ln.base_l_ph == pytest.approx(line.matched_inductance_ph(ln.z0_ohm, base_c), rel=0.01)
+    assert ln.padding_ff == pytest.approx(line.padding_ff(ln.base_l_ph, base_c, ln.collector_l_ph, collector_c), abs=0.1)
+    assert line.impedance_ohm(ln.collector_l_ph, collector_c + ln.padding_ff) == pytest.approx(ln.z0_ohm, rel=0.01)

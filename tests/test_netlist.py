@@ -125,9 +125,9 @@ def test_rbank_widths_are_binary(real_design):
 
 # Writing cells
 
-def test_write_cells_writes_both(real_design, tmp_path):
+def test_write_cells_writes_every_cell(real_design, tmp_path):
     written = netlist.write_cells(real_design, tmp_path / "cells")
-    assert [path.name for path in written] == ["twd_cbank.spice", "twd_rbank.spice"]
+    assert [path.name for path in written] == ["twd_cbank.spice", "twd_rbank.spice", "twd_cell.spice"]
     for path in written:
         print(f"wrote {path}")
         assert path.read_text() == getattr(netlist, path.stem)(real_design)
@@ -136,3 +136,46 @@ def test_write_cells_writes_both(real_design, tmp_path):
 def test_write_cells_with_unknown_cell_fails(real_design, tmp_path):
     with pytest.raises(ValueError, match="no schematic writer for twd_nothing"):
         netlist.write_cells(real_design, tmp_path, ["twd_nothing"])
+
+
+# Unit cell
+
+def test_cell_ports(real_design):
+    lines = netlist.twd_cell(real_design).splitlines()
+    gates = " ".join(f"g{k}" for k in range(16))
+    assert lines[1] == f".subckt twd_cell inp inn outp outn vcas gnd {gates} r0 r1 r2 r3 r4"
+    assert lines[-1] == ".ends twd_cell"
+
+
+def test_cell_halves_are_cascodes_on_their_own_banks(real_design):
+    found = instances(netlist.twd_cell(real_design))
+    cell = real_design.cell
+    gates = [f"g{k}" for k in range(16)]
+    for base, collector, half in (("inp", "outn", "p"), ("inn", "outp", "n")):
+        emitter, middle, cascode = f"e{half}", f"m{half}", f"b{half}"
+        print(f"half {half}: {base} -> {collector}")
+        assert found[f"XQ2{half}"] == ([middle, base, emitter, "gnd"], "npn13G2", {"Nx": str(cell.q2_nx)})
+        assert found[f"XQ1{half}"] == ([collector, cascode, middle, "gnd"], "npn13G2", {"Nx": str(cell.q1_nx)})
+        assert found[f"XCB{half}"] == ([emitter, "gnd", *gates], "twd_cbank", {})
+        assert found[f"XRB{half}"] == ([emitter, "gnd", "r0", "r1", "r2", "r3", "r4"], "twd_rbank", {})
+
+        # Keep each half's damping and decoupling to itself
+        nodes, kind, params = found[f"XRD{half}"]
+        assert (nodes[:2], kind) == (["vcas", cascode], "rppd")
+        assert microns(params["w"]) == cell.damp_w_um and microns(params["l"]) == cell.damp_l_um
+        nodes, kind, params = found[f"XCD{half}"]
+        assert (nodes, kind) == ([cascode, "gnd"], "cap_cmim")
+        assert microns(params["w"]) == microns(params["l"]) == cell.decoupling_side_um
+    assert len(found) == 12
+
+
+def test_rbank_copy_returns_to_its_own_bottom(real_design):
+    lines = netlist.rbank_lines(real_design, "copy", bottom="bottom", bulk="0")
+    assert lines[0] == ".subckt copy top bottom r0 r1 r2 r3 r4"
+    found = instances("\n".join(lines))
+    for name, (nodes, kind, _) in found.items():
+        print(name, nodes, kind)
+        assert "gnd" not in nodes
+        if kind == "sg13_lv_nmos":
+            assert nodes[2:] == ["bottom", "0"]
+    assert found["XRF"][0] == ["top", "bottom", "0"]

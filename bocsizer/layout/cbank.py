@@ -14,8 +14,8 @@ GATE_LABEL_Y = -1.0
 DRAIN_OFFSET = 0.66
 
 
-def draw(design):
-    canvas = Canvas("twd_cbank")
+def draw(design, layout=None):
+    canvas = Canvas("twd_cbank", layout)
     units = banks.cbank_units(design)
 
     # Order the slots as the decoder fills them

@@ -7,8 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bocsizer import design  # noqa: E402
 from bocsizer.layout import cbank, rbank  # noqa: E402
+from bocsizer.layout import cell as unit_cell  # noqa: E402
 
-DRAWERS = {"twd_cbank": cbank.draw, "twd_rbank": rbank.draw}
+# The module is imported under another name, because klayout -rd passes the cell's name as the global "cell"
+DRAWERS = {"twd_cbank": cbank.draw, "twd_rbank": rbank.draw, "twd_cell": unit_cell.draw}
 
 record = design.load(globals()["record"])
 canvas = DRAWERS[globals()["cell"]](record)

@@ -19,6 +19,7 @@ LAYERS = {
     "Metal5": (67, 0),
     "MIM": (36, 0),
     "TopMetal1": (126, 0),
+    "TopVia1": (125, 0),
 }
 LABEL_PURPOSE = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -34,16 +35,29 @@ CONT_SPACE = 0.18
 CONT_POLY_ENCLOSURE = 0.07
 GRID = 0.005
 
+# Via arrays and the top via
+VIA_ARRAY_SPACE = 0.29
+VIA_ARRAY_LIMIT = 3
+TOP_VIA = 0.42
+TOP_VIA_SPACE = 0.42
+TOP_VIA_METAL5_ENCLOSURE = 0.10
+TOP_VIA_TOP_METAL_ENCLOSURE = 0.42
+LEVELS = METALS + ["TopMetal1"]
+CUTS = VIAS + ["TopVia1"]
+
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
 class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+    def __init__(self, name, layout=None):
+        """A cell to draw in; pass the layout of a parent cell to draw a child in it."""
+        if layout is None:
+            layout = db.Layout()
+            layout.technology_name = "sg13g2"
+            layout.dbu = 0.001
+        self.layout = layout
         self.top = self.layout.create_cell(name)
 
     def layer(self, name, purpose=None):
@@ -95,6 +109,64 @@ class Canvas:
             inner_w = width - 2 * VIA_ENDCAP
             inner_h = height - 2 * VIA_ENDCAP
             self.via_array(VIAS[k], x - inner_w / 2, y - inner_h / 2, x + inner_w / 2, y + inner_h / 2)
+
+    def via_field(self, via, x1, y1, x2, y2):
+        """Fill a box with vias of one kind on the grid and return their count.
+
+        An array of more than 3 by 3 keeps the wider array space in the direction that loses fewer vias.
+        """
+        if via == "TopVia1":
+            size, space, wide = TOP_VIA, TOP_VIA_SPACE, TOP_VIA_SPACE
+        else:
+            size, space, wide = VIA, VIA_SPACE, VIA_ARRAY_SPACE
+
+        def count(length, gap):
+            if length < size - 1e-9:
+                return 0
+            return int((length - size) / (size + gap) + 1e-9) + 1
+
+        nx, ny = count(x2 - x1, space), count(y2 - y1, space)
+        gap_x = gap_y = space
+        if nx > VIA_ARRAY_LIMIT and ny > VIA_ARRAY_LIMIT:
+            wide_x, wide_y = count(x2 - x1, wide), count(y2 - y1, wide)
+            if nx * wide_y >= wide_x * ny:
+                ny, gap_y = wide_y, wide
+            else:
+                nx, gap_x = wide_x, wide
+        if nx == 0 or ny == 0:
+            raise RuntimeError(f"no {via} fits in ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})")
+
+        # Put the first via on the grid so that every via keeps its exact size
+        x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * gap_x) / 2)
+        y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * gap_y) / 2)
+        layer = self.layer(via)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * (size + gap_x), y0 + j * (size + gap_y)
+                self.top.shapes(layer).insert(db.DBox(x, y, x + size, y + size))
+        return nx * ny
+
+    def cut(self, lower, below, above=None):
+        """Fill the overlap of a box on one level and a box on the next (DBoxes) with vias, inside both enclosures."""
+        above = above or below
+        k = LEVELS.index(lower)
+        if LEVELS[k + 1] == "TopMetal1":
+            inner, outer = TOP_VIA_METAL5_ENCLOSURE, TOP_VIA_TOP_METAL_ENCLOSURE
+        else:
+            inner = outer = VIA_ENDCAP
+        field = below.enlarged(-inner, -inner) & above.enlarged(-outer, -outer)
+        if field.empty():
+            raise RuntimeError(f"{lower} and {LEVELS[k + 1]} do not overlap enough for a via")
+        return self.via_field(CUTS[k], field.left, field.bottom, field.right, field.top)
+
+    def plates(self, lower, upper, x1, y1, x2, y2):
+        """Draw one box on every level from lower to upper and join them with vias."""
+        first, last = LEVELS.index(lower), LEVELS.index(upper)
+        for k in range(first, last + 1):
+            box = self.box(LEVELS[k], x1, y1, x2, y2)
+        for k in range(first, last):
+            self.cut(LEVELS[k], box)
+        return box
 
     def write(self, path):
         self.layout.write(str(path))

@@ -21,8 +21,8 @@ def terminals(canvas, resistor):
     return bottom, top
 
 
-def draw(design):
-    canvas = Canvas("twd_rbank")
+def draw(design, layout=None):
+    canvas = Canvas("twd_rbank", layout)
     r = design.rbank
     x = 0.0
     rppd_top = RPPD_BOTTOM + r.branch_l_um

@@ -31,3 +31,42 @@ finger_w_um = 4.0
 [devices]
 switch_on_ohm_um = 660.0
 switch_off_ff_per_um = 1.0
+
+# One stage: each side has Q2 (input) under Q1 (cascode), with its own damping and decoupling at Q1's base
+[cell]
+q1_nx = 4
+q2_nx = 4
+damp_w_um = 10.0
+damp_l_um = 0.5
+decoupling_side_um = 14.0
+
+# Inductance of the emitter path at about 1 pH a micrometre of drawn strap, from Q2's emitter to
+# the middle of the C bank's top-plate bar (about 28 um). The fixed resistor's middle is about 17 um away.
+emitter_path_ph = 28.0
+
+# The replica takes IREF, so a half-stage carries IREF * q2_nx / replica_nx
+[amplifier]
+stages = 6
+iref_ma = 1.5
+replica_nx = 1
+follower_nx = 1
+follower_load_ohm = 2000.0
+pulldown_ohm = 2000.0
+decoupling_pf = 100.0
+vcas_drop_v = 1.35
+
+# Line sections of the benches, one a stage and side. Both lines are z0_ohm with the same delay
+# a section: base_l_ph = z0^2 * stage_input_ff, and the collector tap is padded up to the stage
+# input. The stage capacitances are from an AC run of the schematic cell at tt and the default
+# code, with its bases at the bench's bias of 0.98 V, between 5 GHz and 45 GHz.
+[line]
+base_l_ph = 62.5
+collector_l_ph = 62.5
+series_ohm = 0.5
+base_c_ff = 0.0
+collector_c_ff = 0.0
+padding_ff = 15.0
+stage_input_ff = 25.0
+stage_output_ff = 10.0
+z0_ohm = 50.0
+coupling_pf = 100.0

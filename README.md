@@ -2,7 +2,7 @@
 
 bocsizer sizes the front end of optical-modulator drivers on IHP SG13G2. Its first design is twdriver, a differential distributed amplifier for a segmented Mach-Zehnder modulator. Each stage of twdriver is a pseudo-differential pair of degenerated cascodes, and each emitter is degenerated to ground by a tunable network of a C bank and an R bank. A scan chain loads the two 5-bit codes `ccode` and `rcode`.
 
-This release holds the two tuning-bank cells, the control path that loads them as XSPICE models and Verilog, and the C bank bench. The amplifier's unit cell, the whole core, the transistor-level decoder and scan chain, the amplifier benches and the sizing equations come next, and `signoff/pending` lists each of them.
+This release holds the two tuning-bank cells, the amplifier's unit cell, the control path that loads the banks as XSPICE models and Verilog, the C bank bench and the amplifier's AC bench. The whole core, the transistor-level decoder and scan chain, the large-signal benches and the sizing equations come next, and `signoff/pending` lists each of them.
 
 ## The tuning banks
 
@@ -20,6 +20,27 @@ The C bank's code has two parts. Bits 4 to 1 of `ccode` feed a 4-to-15 binary-to
 | `r0` to `r4` | R bank branch k, of width 2^k times bit 0's | bit k of `rcode` is set |
 
 A gate is on at VDDD. The R bank falls from its `rcode` 0 value to its `rcode` 31 value as the branches' conductances add to the fixed resistor's.
+
+## The unit cell
+
+`twd_cell` is one stage of the amplifier. Each half is a cascode of two npn13G2: Q2 takes the input on its base, and Q1, with its base on VCAS, delivers the output current on its collector. Q2's emitter is degenerated to ground by its own C bank and R bank, both on the same gates as the other half's. Each Q1 base has its own damping resistor from VCAS and its own decoupling MIM to ground, so the two halves share nothing at the cascode bases. A half inverts, so the half driven by `inp` feeds `outn`, and `outp` follows `inp`.
+
+| Port | Function |
+|---|---|
+| `inp`, `inn` | bases of the two Q2, on the base lines |
+| `outp`, `outn` | collectors of the two Q1, on the collector lines |
+| `vcas` | cascode bias, through each half's damping resistor |
+| `gnd` | emitter return of both banks, the substrate and the decoupling MIMs |
+| `g0` to `g15` | C bank gates of both halves |
+| `r0` to `r4` | R bank gates of both halves |
+
+The layout stacks the two halves about a horizontal axis, with every bank's gates facing it, so each gate of one half meets its twin across the axis. Each half's C bank and R bank sit side by side, and Q2 sits against the R bank's top bus, with its emitter joined to the C bank's top plates by a TopMetal1 strap. The cell measures 127.7 um by 51.0 um and is extracted with wiring resistance (`parasitics = "rc"`). The design record estimates the emitter path at 28 pH, from its drawn length.
+
+| Record entry | Value |
+|---|---|
+| Q2 and Q1 | npn13G2, Nx = 4 |
+| damping resistor | rppd 10 um by 0.5 um, 20 ohm |
+| decoupling MIM | cap_cmim 14 um square, 0.30 pF |
 
 ## Loading a code
 
@@ -86,6 +107,53 @@ Before it prints anything, the bench reads the applied code back from the gate l
 
 The chain starts at the first code under test rather than at reset. Leaving the default code switches eight units off at once, and the charge that their switches leave on the bottom plates was still settling 14 ns later, which lowered the next steps by up to 10 %. For the same reason the XSPICE gate drivers ramp in 100 ps, as a real driver does, rather than in 10 ps.
 
+## The amplifier bench
+
+The bench `ac` joins six extracted `twd_cell` stages with line sections, as the amplifier will be built. Each stage taps both base lines and both collector lines. A section is a series inductance and resistance with shunt capacitance at each tap, and the collector taps are padded so that a collector section has the delay of a base section. The source is AC-coupled through 2x50 ohm. The base lines end in 50 ohm on the bias node, and the collector lines have a 50 ohm back termination and the 50 ohm load, both to VCC.
+
+| Line entry | Value |
+|---|---|
+| base and collector inductance | 62.5 pH a section |
+| series resistance | 0.5 ohm a section |
+| stage input, stage output | 25 fF, 10 fF |
+| collector padding | 15 fF a tap |
+| impedance, delay, cutoff | 50 ohm, 1.25 ps, 255 GHz |
+
+The stage capacitances come from an AC run of the schematic cell at tt with its bases at the bench's bias. `bocsizer summary` prints the line figures from the record.
+
+A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica is built from kit devices in the bench, and `twd_core` will hold it.
+
+The bench starts the XSPICE chain at the code under test with `sle` high, runs one operating point and one sweep from 2 GHz to 300 GHz, and `python3 -m bocsizer.post ac` prints the figures after the code readback.
+
+| Figure | Meaning |
+|---|---|
+| `gain_db` | magnitude of Sdd21 at 2 GHz, the sweep's first point |
+| `bw_ghz` | first frequency above 2 GHz where Sdd21 is 3 dB below its 2 GHz value, interpolated in dB over log frequency |
+| `power_w` | power from VCC, VCAS (counted at VCC) and VDDD, load terminations included |
+| `stage_ma`, `stage_min_ma`, `stage_max_ma` | mean, least and greatest half-stage collector current |
+| `stage_over_iref` | mean half-stage current over IREF |
+| `q1_vce_min_v`, `q1_vce_max_v` | least and greatest resting Vce of Q1 |
+| `applied_ccode`, `applied_rcode` | the code that the gates apply |
+
+The signoff run on the extracted cells gave these figures.
+
+| Corner | ccode, rcode | Gain | Bandwidth | Power | Stage current | Q1 Vce |
+|---|---|---|---|---|---|---|
+| tt | 0, 0 | 13.33 dB | 144.4 GHz | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 0, 31 | 14.58 dB | 128.9 GHz | 0.249 W | 5.50 mA | 1.40 V |
+| tt | 31, 0 | 13.34 dB | 141.3 GHz | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 31, 31 | 14.59 dB | 127.9 GHz | 0.249 W | 5.50 mA | 1.40 V |
+| slow_hot | 0, 0 | 12.04 dB | 103.7 GHz | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 0, 31 | 13.12 dB | 84.4 GHz | 0.232 W | 5.38 mA | 1.38 V |
+| slow_hot | 31, 0 | 12.05 dB | 103.1 GHz | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 31, 31 | 13.12 dB | 86.5 GHz | 0.232 W | 5.38 mA | 1.38 V |
+| fast_cold | 0, 0 | 14.61 dB | 203.5 GHz | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 0, 31 | 16.02 dB | 186.2 GHz | 0.263 W | 5.53 mA | 1.43 V |
+| fast_cold | 31, 0 | 14.61 dB | 200.2 GHz | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 31, 31 | 16.02 dB | 180.9 GHz | 0.263 W | 5.53 mA | 1.43 V |
+
+The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted cell adds about 0.9 ohm of emitter wiring and 1.6 ohm of ground return to each R bank, and the replica's copies of the R bank are schematic resistors without that wiring.
+
 ## Commands
 
 | Command | What it does |
@@ -93,7 +161,8 @@ The chain starts at the first code under test rather than at reset. Leaving the 
 | `bocsizer summary design/twdriver.toml` | checks the design record and prints the bank values |
 | `bocsizer netlist design/twdriver.toml` | writes the cell schematics into `build/cells/` and the bench decks into `build/benches/` |
 | `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
-| `bocsizer layout design/twdriver.toml twd_cbank` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
+| `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
+| `bocsizer layout design/twdriver.toml twd_cell` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
 
 A record that cannot be read, has an unknown key, names a kit other than ihp-sg13g2, or breaks a kit rule or a target of its own stops the command with a message that names the problem.
 
@@ -118,8 +187,25 @@ Generated schematics and decks begin with a line that names their generator. GDS
 These rules hold for every bench.
 
 - Every bench reads the applied code back from the switch gates and prints no figure when it differs from the code under test.
+- ngspice ties every node named `gnd` to ground, even a subcircuit's port. Copies of `twd_rbank` cannot be stacked for that reason, so the bias replica uses its own copy of the R bank with a `bottom` port.
 - Signoff asks every deck at the specification's corners to use `{vdd}`. The C bank draws nothing from VCC, so the cbank deck holds a VCC source that feeds nothing and only states the corner's supply.
 
 - `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it. The R_LM bench prints the level that its source delivers into a matched dummy load as `rlm64.vin_vppd`.
 - The R_LM runs record the peak Vce of every npn13G2 as `rlm64.vce_peak_v` and print no `rlm64.rlm` when any exceeds 2.0 V, the top of the model's fitted range. The VCAS drop is chosen for this swing, not only for the 2 Vppd of the swing row.
 - The decoder and scan chain are drawn as transistor-level cells on VDDD and placed in `twd_core`. The XSPICE models stay as the reference that the C bank bench compares them with.
+
+## Design notes
+
+Each step of a CI run is timed when it lands, and the table below gives the latest figures. They come from `signoff run signoff/twdriver.toml -j 6` on this 8-core machine and from single runs of one thread, as named.
+
+| Step | Measured |
+|---|---|
+| one cbank run, 32 codes on the extracted `twd_cbank` | about 75 s of one thread a corner |
+| one ac run, six extracted stages | 58 s of one thread at slow_hot, about half of it in the operating point |
+| the ac rows, 3 corners by 4 codes | 204 s of the spec check with 6 threads, which also holds the cbank runs |
+| one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
+| the same transient on the schematic | 11.6 s of one thread at tt |
+
+The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
+
+The transient does not fit the plan's budget. An R_LM run of the 64-symbol pattern with its warm-up covers about 2 ns, which is about 175 s at 88 s a nanosecond. The 12 R_LM runs and the 40 Monte Carlo samples then need about 76 minutes on 2 cores, against 17 minutes planned, and `signoff/pending` holds that as `release:budget:transient`.
