@@ -77,27 +77,16 @@ def test_single_pole_against_hand_calculation(real_design):
     assert (values["applied_ccode"], values["applied_rcode"]) == (16, 16)
 
 
-def test_stage_figures(real_design):
+@pytest.mark.parametrize("first, last", [((5.5, 1.40), (6.5, 1.30)), ((6.5, 1.30), (5.5, 1.40))])
+def test_stage_figures_in_both_orders(real_design, first, last):
     count = 2 * real_design.amplifier.stages
     currents = [6.0] * count
-    currents[0], currents[-1] = 5.5, 6.5
     cascodes = [1.35] * count
-    cascodes[0], cascodes[-1] = 1.40, 1.30
+    (currents[0], cascodes[0]), (currents[-1], cascodes[-1]) = first, last
     values = figures(real_design, point(real_design, currents=currents, cascodes=cascodes))
     print(values)
     assert values["stage_ma"] == pytest.approx(6.0)
     assert values["stage_over_iref"] == pytest.approx(6.0 / real_design.amplifier.iref_ma)
-    assert (values["stage_min_ma"], values["stage_max_ma"]) == (5.5, 6.5)
-    assert (values["q1_vce_min_v"], values["q1_vce_max_v"]) == (1.30, 1.40)
-
-
-def test_stage_extremes_in_the_other_order(real_design):
-    count = 2 * real_design.amplifier.stages
-    currents = [6.0] * count
-    currents[0], currents[-1] = 6.5, 5.5
-    cascodes = [1.35] * count
-    cascodes[0], cascodes[-1] = 1.30, 1.40
-    values = figures(real_design, point(real_design, currents=currents, cascodes=cascodes))
     assert (values["stage_min_ma"], values["stage_max_ma"]) == (5.5, 6.5)
     assert (values["q1_vce_min_v"], values["q1_vce_max_v"]) == (1.30, 1.40)
 

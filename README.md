@@ -121,7 +121,7 @@ The bench `ac` joins six extracted `twd_cell` stages with line sections, as the 
 
 The stage capacitances come from an AC run of the schematic cell at tt with its bases at the bench's bias. `bocsizer summary` prints the line figures from the record.
 
-A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica is built from kit devices in the bench, and `twd_core` will hold it.
+A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica's transistors and resistors are kit devices in the bench, and `twd_core` will hold them. The bias node's 100 pF decoupling and the 100 pF input coupling capacitors are ideal elements of the bench.
 
 The bench starts the XSPICE chain at the code under test with `sle` high, runs one operating point and one sweep from 2 GHz to 300 GHz, and `python3 -m bocsizer.post ac` prints the figures after the code readback.
 
@@ -205,6 +205,7 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | the ac rows, 3 corners by 4 codes | 204 s of the spec check with 6 threads, which also holds the cbank runs |
 | one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
 | the same transient on the schematic | 11.6 s of one thread at tt |
+| a whole CI run on a clean clone, held to 2 cores by `taskset -c 0,1` | 751 s, of which the spec check took 501 s and the faults check 190 s |
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
