@@ -310,6 +310,15 @@ def ac(design):
     return "\n".join(lines) + "\n"
 
 
+def ac_point_columns(design):
+    """Columns of the operating point file, in the order the deck writes them."""
+    stages = range(1, design.amplifier.stages + 1)
+    gates = netlist.cbank_ports()[2:] + netlist.rbank_ports(design)[2:]
+    return (["ccode", "rcode", "supply", "power_w"] + [f"gate_{g}" for g in gates]
+            + [f"stage_{side}_{k}_ma" for k in stages for side in SIDES]
+            + [f"q1_vce_{side}_{k}" for k in stages for side in SIDES])
+
+
 def ac_control(design):
     """Operating point and one sweep from the midband frequency, each written for the post script.
 
@@ -319,10 +328,7 @@ def ac_control(design):
     """
     stages = range(1, design.amplifier.stages + 1)
     gates = netlist.cbank_ports()[2:] + netlist.rbank_ports(design)[2:]
-    currents = [f"stage_{side}_{k}" for k in stages for side in SIDES]
-    cascodes = [f"q1_vce_{side}_{k}" for k in stages for side in SIDES]
-    point = (["ccode", "rcode", "supply", "power_w"] + [f"gate_{g}" for g in gates]
-             + [f"{name}_ma" for name in currents] + cascodes)
+    point = ac_point_columns(design)
     lines = [
         "op",
         "let ccode = v(ccode_value)",

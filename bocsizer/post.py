@@ -197,17 +197,9 @@ def ac_figures(point_rows, sweep_rows, record):
     ]
 
 
-def ac_columns(record):
-    stages = range(1, record.amplifier.stages + 1)
-    return (["ccode", "rcode", "supply", "power_w"]
-            + [f"gate_g{k}" for k in range(16)] + [f"gate_r{k}" for k in range(5)]
-            + [f"stage_{side}_{k}_ma" for k in stages for side in bench.SIDES]
-            + [f"q1_vce_{side}_{k}" for k in stages for side in bench.SIDES])
-
-
 def ac(data, record):
     data = Path(data)
-    point_rows = read_table(data.parent / bench.AC_POINT_DATA, ac_columns(record))
+    point_rows = read_table(data.parent / bench.AC_POINT_DATA, bench.ac_point_columns(record))
     sweep_rows = read_table(data, ["hz", "response"])
     for name, value in ac_figures(point_rows, sweep_rows, record):
         show(name, value)

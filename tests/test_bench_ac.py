@@ -139,7 +139,7 @@ def test_bench_against_hand_and_second_measure(real_design, tmp_path, ngspice):
              "meas ac second when response_db=$&target fall=1", 'echo "second $&second"',
              "setplot op1", "let level = v(bias)", 'echo "bias $&level"', "setplot ac1"]
     output = ngspice(folder, schematic_deck(bench.ac(real_design), 16, 16, check))
-    point_rows = post.read_table(folder / bench.AC_POINT_DATA, post.ac_columns(real_design))
+    point_rows = post.read_table(folder / bench.AC_POINT_DATA, bench.ac_point_columns(real_design))
     sweep_rows = post.read_table(folder / bench.AC_DATA, ["hz", "response"])
     figures = dict(post.ac_figures(point_rows, sweep_rows, real_design))
     print(figures)

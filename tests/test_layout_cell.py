@@ -1,4 +1,4 @@
-# Unit cell layout and its drawing helpers
+# Unit cell layout and its drawing functions
 
 import itertools
 import subprocess

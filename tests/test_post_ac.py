@@ -52,7 +52,7 @@ def figures(record, point_row=None, rows=None):
 def write(folder, record, point_row=None, rows=None):
     point_row = point_row or point(record)
     rows = rows or sweep(single_pole)
-    columns = post.ac_columns(record)
+    columns = bench.ac_point_columns(record)
     (folder / bench.AC_POINT_DATA).write_text(
         " ".join(["ccode", *columns]) + "\n" + " ".join(f"{point_row[c]:.8e}" for c in ["ccode", *columns]) + "\n")
     lines = ["hz hz response"] + [f"{r['hz']:.8e} {r['hz']:.8e} {r['response']:.8e}" for r in rows]
