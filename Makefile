@@ -7,7 +7,7 @@ BENCHES := cbank ac
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 
-.PHONY: all setup netlists layouts summary test clean
+.PHONY: all setup netlists layouts summary test bench clean
 
 all: setup netlists layouts summary
 
@@ -36,6 +36,11 @@ summary:
 
 test: setup
 	$(PYTHON) -m pytest
+
+# Time the tool's prediction against ngspice on the extracted unit cell, at every corner and extreme code
+bench: setup netlists layouts
+	signoff extract signoff/twdriver.toml twd_cell
+	$(PYTHON) -m bocsizer.benchmark $(RECORD) --netlist build/extracted/twd_cell.spice
 
 clean:
 	rm -rf build

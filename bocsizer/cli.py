@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bocsizer import banks, bench, design, line, netlist
+from bocsizer import banks, bench, design, device, extracted, line, netlist, sizing, thesis
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "draw.py"
 
@@ -79,6 +79,31 @@ def draw(record, cell, out):
         raise SystemExit(f"error: drawing {cell} failed")
 
 
+def size(args):
+    """The size command: the thesis example, or the record's sizing at the specification's corners."""
+    try:
+        if args.thesis:
+            print(thesis.report(thesis.example(Path(args.work) / "thesis")))
+            return 0
+        if not args.record:
+            print("error: size needs a design record, or --thesis", file=sys.stderr)
+            return 2
+        record = design.load(args.record)
+        corners = device.read_corners(args.limits)
+        if args.corner:
+            unknown = sorted(set(args.corner) - {c.name for c in corners})
+            if unknown:
+                raise sizing.SizingError(f"no corner named {' '.join(unknown)} in {args.limits}")
+            corners = [c for c in corners if c.name in args.corner]
+        progress = lambda text: print(text, file=sys.stderr)
+        print(sizing.size(record, corners, args.work, args.netlist, sizing.read_rows(args.limits),
+                          not args.no_search, progress))
+    except (design.DesignError, device.DeviceError, extracted.ExtractedError, sizing.SizingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bocsizer", description="Sizing tool for optical-modulator driver front ends")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,12 +118,23 @@ def main(argv=None):
     write.add_argument("--bench-out", default="build/benches", help="folder of the bench decks")
     write.add_argument("--bench", action="append", choices=bench.BENCHES)
 
+    sizing_parser = commands.add_parser("size", help="predict gain and bandwidth and propose a sizing")
+    sizing_parser.add_argument("record", nargs="?")
+    sizing_parser.add_argument("--thesis", action="store_true", help="reproduce the thesis's worked sizing")
+    sizing_parser.add_argument("--netlist", help="an extracted twd_cell whose parasitics the prediction adds")
+    sizing_parser.add_argument("--corner", action="append", help="a corner of the specification; all by default")
+    sizing_parser.add_argument("--limits", default=str(device.LIMITS), help="the specification's corners and rows")
+    sizing_parser.add_argument("--no-search", action="store_true", help="print the figures only, with no proposal")
+    sizing_parser.add_argument("--work", default="build/size", help="folder of the device runs and their cache")
+
     layout = commands.add_parser("layout", help="draw one cell with klayout")
     layout.add_argument("record")
     layout.add_argument("cell", choices=netlist.CELLS)
     layout.add_argument("--out")
 
     args = parser.parse_args(argv)
+    if args.command == "size":
+        return size(args)
     try:
         record = design.load(args.record)
     except design.DesignError as error:

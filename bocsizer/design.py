@@ -1,5 +1,6 @@
 # Design record reader
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -294,3 +295,14 @@ def replica_ratio(design):
 
 def stage_ma(design):
     return design.amplifier.iref_ma * replica_ratio(design)
+
+
+def changed(design, section, **values):
+    """A copy of the record with some values of one section replaced, checked as a loaded record is."""
+    old = getattr(design, section)
+    unknown = [key for key in values if key not in old.values]
+    if unknown:
+        raise DesignError(f"[{section}] has no key {' '.join(unknown)}")
+    new = dataclasses.replace(design, **{section: Section(section, {**old.values, **values})})
+    check(new)
+    return new

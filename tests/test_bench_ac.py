@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from bocsizer import bench, control, netlist, post
+from bocsizer import amplifier, bench, control, device, netlist, post
 
 TT = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
       ".lib cornerHBT.lib hbt_typ", ".temp 27", ".param vdd=3.6", ".param vddd=1.2"]
@@ -181,3 +181,24 @@ def test_wrong_code_prints_no_figure(real_design, tmp_path, ngspice, capsys):
     print(captured.err)
     assert captured.out == ""
     assert "the gates apply ccode 31 rcode 31, the code under test is ccode 30 rcode 31" in captured.err
+
+
+# The sizing tool against the schematic bench
+
+def test_tool_predicts_the_schematic_bench(real_design, tmp_path, ngspice):
+    folder = tmp_path / "bench"
+    write_cells(folder, real_design)
+    ngspice(folder, schematic_deck(bench.ac(real_design), 16, 16))
+    point_rows = post.read_table(folder / bench.AC_POINT_DATA, bench.ac_point_columns(real_design))
+    sweep_rows = post.read_table(folder / bench.AC_DATA, ["hz", "response"])
+    figures = dict(post.ac_figures(point_rows, sweep_rows, real_design))
+
+    # Predict the same amplifier with no parasitics
+    typical = next(c for c in device.read_corners() if c.name == "tt")
+    predicted = amplifier.predict(real_design, typical, device.corner_header(typical), 16, 16, tmp_path / "tool")
+    print(f"gain {predicted.gain_db:.3f} dB against {figures['gain_db']:.3f} dB, "
+          f"bandwidth {predicted.bw_ghz:.2f} GHz against {figures['bw_ghz']:.2f} GHz, "
+          f"stage {predicted.bias.stage_ma:.3f} mA against {figures['stage_ma']:.3f} mA")
+    assert predicted.gain_db == pytest.approx(figures["gain_db"], abs=0.3)
+    assert predicted.bw_ghz == pytest.approx(figures["bw_ghz"], rel=0.05)
+    assert predicted.bias.stage_ma == pytest.approx(figures["stage_ma"], rel=0.02)

@@ -19,10 +19,10 @@ def test_summary_prints_bank_values(real_design, record_path, capsys):
     for bit in range(5):
         assert f"bit {bit} " in out
 
-    # Line figures by hand: 62.5 pH on 25 fF is 50 ohm, 1.25 ps, and 1 / (pi * 1.25 ps) = 255 GHz
+    # Line figures by hand: 70 pH on 28 fF is 50 ohm, 1.4 ps, and 1 / (pi * 1.4 ps) = 227 GHz
     assert "6 mA a half-stage" in out
-    assert "base line          62.5 pH on 25 fF: 50.0 ohm, 1.250 ps, cutoff 255 GHz" in out
-    assert "collector line     62.5 pH on 25 fF: 50.0 ohm" in out
+    assert "base line          70 pH on 28 fF: 50.0 ohm, 1.400 ps, cutoff 227 GHz" in out
+    assert "collector line     70 pH on 28 fF: 50.0 ohm" in out
 
 
 def test_summary_of_nokit_record_fails(cases, capsys):

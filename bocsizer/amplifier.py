@@ -1,0 +1,253 @@
+# Distributed amplifier model
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from bocsizer import banks, bench, device, extracted, stage
+from bocsizer.design import replica_ratio, stage_ma
+from bocsizer.extracted import NONE
+
+# Base-emitter voltage of the first device run, before the bias is known
+FIRST_VBE_V = 0.9
+
+
+@dataclass(frozen=True)
+class Bias:
+    """Predicted stage bias at one corner and rcode."""
+    stage_ma: float
+    bank_ohm: float
+    emitter_v: float
+    middle_v: float
+    collector_v: float
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    ccode: int
+    rcode: int
+    bias: Bias
+    point: device.Point
+    parasitics: extracted.Parasitics
+    gain_db: float
+    bw_ghz: float
+    hz: tuple
+    response: tuple
+
+
+def gain_db(stages, gm_s, z0_ohm):
+    """Midband gain of N lossless stages (3.1-1)."""
+    return 20 * math.log10(stages * gm_s * z0_ohm / 2)
+
+
+def stages_for(target_db, margin_db, gm_s, z0_ohm):
+    """Least stage count whose 3.1-1 gain reaches target plus margin."""
+    needed = 10 ** ((target_db + margin_db) / 20) * 2 / (gm_s * z0_ohm)
+    return max(1, math.ceil(needed - 1e-9))
+
+
+def rbank_ohm(design, rcode, passives):
+    """The R bank at a corner: every rppd scaled as the reference, switches at the corner's on-resistance."""
+    r = design.rbank
+    conductance = 1 / (banks.rppd_ohm(r.fixed_w_um, r.fixed_l_um) * passives.rppd_scale)
+    for branch in banks.rbank_branches(design):
+        if rcode >> branch.bit & 1:
+            rppd = banks.rppd_ohm(branch.rppd_w_um, branch.rppd_l_um) * passives.rppd_scale
+            conductance += 1 / (rppd + passives.switch_on_ohm_um / branch.switch_w_um)
+    return 1 / conductance
+
+
+def cbank_elements(net, design, ccode, passives, top, name):
+    """The C bank at a corner: each MIM in series with its switch, on or off."""
+    engaged = banks.code_map(design, ccode)
+    for unit in banks.cbank_units(design):
+        plate = f"{name}_{unit.index}"
+        net.capacitor(top, plate, banks.cmim_ff(unit.side_um, unit.side_um) * passives.cmim_scale)
+        if unit.index in engaged:
+            net.resistor(plate, "0", passives.switch_on_ohm_um / unit.switch_w_um)
+        else:
+            net.capacitor(plate, "0", banks.switch_off_ff(design, unit.switch_w_um))
+
+
+def cbank_capacitance_ff(design, ccode, passives, hz):
+    """The C bank's capacitance at hz, the imaginary part of its admittance over omega."""
+    net = stage.Network()
+    net.index("top")
+    cbank_elements(net, design, ccode, passives, "top", "plate")
+    y = net.reduce(["top"], [hz])[0, 0, 0]
+    return y.imag / stage.omega(hz) * 1e15
+
+
+def stage_elements(net, design, point, ccode, bank_ohm, parasitics):
+    """One half-stage: Q2 under Q1, its emitter network and Q1's base network, between two taps."""
+    cell = design.cell
+    node = {name: name for name in ("base", "collector", "emitter", "middle", "cascode", "bank")}
+    stage.npn_elements(net, point.q2, "middle", "base", "emitter", "q2")
+    stage.npn_elements(net, point.q1, "collector", "cascode", "middle", "q1")
+
+    # Emitter network, behind its wiring
+    bank = node["emitter"]
+    if parasitics.emitter_wiring_ac_ohm > 0:
+        bank = node["bank"]
+        net.resistor(node["emitter"], bank, parasitics.emitter_wiring_ac_ohm)
+    net.resistor(bank, "0", bank_ohm)
+    cbank_elements(net, design, ccode, point.passives, bank, "plate")
+
+    # Cascode base: damping to VCAS and decoupling to ground
+    net.resistor(node["cascode"], "0", banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um) * point.passives.rppd_scale)
+    net.capacitor(node["cascode"], "0",
+                  banks.cmim_ff(cell.decoupling_side_um, cell.decoupling_side_um) * point.passives.cmim_scale)
+
+    # Wiring capacitances; across the halves, the far end moves opposite
+    for a, b, anti, ff in parasitics.capacitances:
+        if b is None:
+            net.capacitor(node[a], "0", ff)
+        elif a == b:
+            net.capacitor(node[a], "0", extracted.anti_weight(a, b, anti) * ff if anti else 0)
+        elif anti:
+            for x, y in ((node[a], node[b]), (node[b], node[a])):
+                net.capacitor(x, "0", ff)
+                net.transcapacitance(x, "0", y, "0", ff)
+        else:
+            net.capacitor(node[a], node[b], ff)
+
+
+def stage_two_port(design, point, ccode, bank_ohm, parasitics, hz):
+    """Admittance matrices of one half-stage between its base tap and its collector tap, one a frequency."""
+    net = stage.Network()
+    net.index("base")
+    net.index("collector")
+    stage_elements(net, design, point, ccode, bank_ohm, parasitics)
+    return net.reduce(["base", "collector"], hz)
+
+
+def amplifier_network(design, cell, hz):
+    """The half-circuit of the ac bench: source, lines, terminations, and every stage as the two-port cell."""
+    amp, ln = design.amplifier, design.line
+    n = amp.stages
+    net = stage.Network()
+
+    # Source through its resistance and the coupling capacitor
+    net.resistor("couple", "0", ln.z0_ohm)
+    net.capacitor("couple", "base_0", ln.coupling_pf * 1e3)
+
+    # Lines with half sections at both ends; the series resistance needs a node of its own
+    for name, l_ph, tap_ff, start, end in (
+            ("base", ln.base_l_ph, ln.base_c_ff, "base_0", "base_end"),
+            ("collector", ln.collector_l_ph, ln.collector_c_ff + ln.padding_ff, "collector_back", "out")):
+        nodes = [start] + [f"{name}_{k}" for k in range(1, n + 1)] + [end]
+        for k, (a, b) in enumerate(zip(nodes, nodes[1:])):
+            share = 0.5 if k in (0, n) else 1.0
+            middle = a
+            if ln.series_ohm > 0:
+                middle = f"{name}_inner_{k}"
+                net.resistor(middle, b, ln.series_ohm * share)
+            net.inductor(a, middle, l_ph * share)
+        for tap in nodes[1:-1]:
+            if tap_ff > 0:
+                net.capacitor(tap, "0", tap_ff)
+
+    # Terminations to AC ground: the bias node and VCC are grounds in differential mode
+    for node in ("base_end", "collector_back", "out"):
+        net.resistor(node, "0", ln.z0_ohm)
+
+    # Stages as two-ports between their taps
+    for k in range(1, n + 1):
+        net.two_port(f"base_{k}", f"collector_{k}", cell)
+    return net
+
+
+def gains(design, cell, hz):
+    """Differential gain, as the ac bench reads it, with every stage the two-port cell, one a frequency."""
+    net = amplifier_network(design, cell, hz)
+    volts = net.solve(hz, {"couple": 1 / design.line.z0_ohm})
+    return list(2 * np.abs(volts[:, net.nodes["out"]]))
+
+
+def response(design, point, ccode, bank_ohm, parasitics, hz):
+    """Differential gain of the amplifier of half-stages at one operating point, C bank code and R bank value."""
+    return gains(design, stage_two_port(design, point, ccode, bank_ohm, parasitics, hz), hz)
+
+
+def sweep_hz():
+    """The ac bench's frequencies: points a decade from the midband frequency up."""
+    start, stop, per_decade = bench.SWEEP
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def bandwidth_hz(hz, gains):
+    """3-dB bandwidth against the first point, read as the post script reads the bench."""
+    from bocsizer.post import crossing_hz
+    rows = [{"hz": f, "response": g} for f, g in zip(hz, gains)]
+    return crossing_hz(rows, gains[0] / math.sqrt(2), hz[0])
+
+
+def predict_bias(design, corner, rcode, passives, parasitics, devices=None, rbank_scale=1.0):
+    """Stage current and node levels, from the replica and the first devices' dynamic resistance.
+
+    The replica sets the Q2 base at its own Vbe plus IREF through the R bank copies. The stage
+    current then moves by what its Vbe, its emitter wiring and the base line's drop take from that.
+    """
+    amp, ln = design.amplifier, design.line
+    nominal = stage_ma(design) * 1e-3
+    bank = rbank_ohm(design, rcode, passives) * rbank_scale
+    total = bank + parasitics.emitter_wiring_dc_ohm
+    current = nominal
+    vbe_q1 = FIRST_VBE_V
+    if devices is not None:
+        q2, q1, replica = devices["q2"], devices["q1"], devices["replica"]
+        dynamic = 1 / q2.gm_s + q2.re_ohm * (1 + 1 / q2.beta) + q2.rb_ohm / q2.beta
+        base_drop = ln.z0_ohm * amp.stages * q2.ic_ma * 1e-3 / q2.beta
+        level = replica.vbe_v + amp.iref_ma * 1e-3 * replica_ratio(design) * bank
+        shortfall = q2.vbe_v + q2.ic_ma * 1e-3 * total + base_drop - level
+        current = q2.ic_ma * 1e-3 - shortfall / (dynamic + total)
+        vbe_q1 = q1.vbe_v
+    vcas = corner.vdd - amp.vcas_drop_v
+    middle = vcas - vbe_q1
+    collector = corner.vdd - amp.stages * current * ln.z0_ohm / 2
+    return Bias(current * 1e3, bank, current * total, middle, collector)
+
+
+def devices_at(design, corner, header, bias, folder):
+    """The two devices of a half-stage and the replica's, which carries IREF at the stage's Vce."""
+    amp = design.amplifier
+    vce = bias.middle_v - bias.emitter_v
+    biases = {
+        "q2": device.Bias(design.cell.q2_nx, bias.stage_ma, vce, bias.emitter_v),
+        "q1": device.Bias(design.cell.q1_nx, bias.stage_ma, bias.collector_v - bias.middle_v, bias.middle_v),
+        "replica": device.Bias(amp.replica_nx, amp.iref_ma, vce, amp.iref_ma * 1e-3 * bias.bank_ohm * replica_ratio(design)),
+    }
+    devices, passives = device.measure(header, biases, corner.vddd, corner.temp, folder)
+    return devices, passives
+
+
+def operating_point(design, corner, header, rcode, folder, netlist=None, rbank_scale=1.0):
+    """Device parameters at the predicted bias: a first run at the nominal bias gives the corner's
+    passives and the devices' dynamic resistance, and a second runs at the bias they predict."""
+    first = predict_bias(design, corner, rcode, nominal_passives(design), NONE, rbank_scale=rbank_scale)
+    devices, passives = devices_at(design, corner, header, first, folder)
+    parasitics = NONE
+    if netlist is not None:
+        parasitics = extracted.parasitics(netlist, design, passives, rcode, rbank_ohm(design, rcode, passives))
+    bias = predict_bias(design, corner, rcode, passives, parasitics, devices, rbank_scale)
+    devices, passives = devices_at(design, corner, header, bias, folder)
+    return bias, device.Point(corner.name, passives=passives, **devices), parasitics
+
+
+def nominal_passives(design):
+    """The passives as the record states them, at tt and 27 C."""
+    return device.Passives(rppd_ohm=0.0, rppd_scale=1.0, switch_on_ohm_um=design.devices.switch_on_ohm_um,
+                           cmim_ff=0.0, cmim_scale=1.0)
+
+
+def predict(design, corner, header, ccode, rcode, folder, netlist=None, hz=None, rbank_scale=1.0):
+    """Gain and bandwidth at one corner and code, with the R bank optionally scaled from its drawn values."""
+    bias, point, parasitics = operating_point(design, corner, header, rcode, folder, netlist, rbank_scale)
+    hz = list(hz or sweep_hz())
+    values = response(design, point, ccode, bias.bank_ohm, parasitics, hz)
+    corner_hz = bandwidth_hz(hz, values)
+    return Prediction(corner.name, ccode, rcode, bias, point, parasitics, 20 * math.log10(values[0]),
+                      (corner_hz or float("nan")) / 1e9, tuple(hz), tuple(values))

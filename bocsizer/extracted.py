@@ -1,0 +1,234 @@
+# Extracted unit cell parasitics
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bocsizer import banks
+
+# Half-circuit nodes of twd_cell, named by the net of each side
+HALF_NODES = {
+    "base": ("inp", "inn"),
+    "emitter": ("ep", "en"),
+    "middle": ("mp", "mn"),
+    "cascode": ("bp", "bn"),
+    "collector": ("outn", "outp"),
+}
+SIDE_NET = {net: (node, sign) for node, nets in HALF_NODES.items() for net, sign in zip(nets, (1, -1))}
+GROUND = "gnd"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+class ExtractedError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    """Elements of one extracted subcircuit: wires, capacitors and kit devices, each by its nets."""
+    name: str
+    ports: list
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    """What the tool adds to the schematic's half-stage: node capacitances and emitter wiring."""
+    capacitances: tuple = ()
+    emitter_wiring_dc_ohm: float = 0.0
+    emitter_wiring_ac_ohm: float = 0.0
+
+    def total_ff(self, node):
+        """Capacitance at one half-circuit node to every other node, as the differential half sees it."""
+        total = 0.0
+        for a, b, anti, ff in self.capacitances:
+            if node in (a, b):
+                total += ff * anti_weight(a, b, anti)
+        return total
+
+
+def anti_weight(a, b, anti):
+    """How many times a half-weight capacitance counts at its node in differential mode.
+
+    One between a node and its own mirror, such as inp to inn, is its own mirror image and sees
+    twice the node's swing, so its half weight counts four times.
+    """
+    if not anti:
+        return 1
+    return 4 if a == b else 2
+
+
+NONE = Parasitics()
+
+
+def value(word):
+    """A SPICE number, with its scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
+    if not match:
+        raise ExtractedError(f"{word} is not a number")
+    suffix = match.group(2).lower()
+    if suffix.startswith("meg"):
+        scale = 1e6
+    else:
+        scale = SCALE.get(suffix[:1])
+        if scale is None:
+            raise ExtractedError(f"{word} has an unknown scale")
+    try:
+        number = float(match.group(1)) * scale
+    except ValueError:
+        raise ExtractedError(f"{word} is not a number") from None
+    if not math.isfinite(number):
+        raise ExtractedError(f"{word} is not finite")
+    return number
+
+
+def parameters(words):
+    return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+
+
+def read_cell(path, name="twd_cell"):
+    """The elements of subcircuit name in an extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractedError(f"{path} is missing")
+
+    # Join continuation lines
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = raw.strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+
+    cell = None
+    for number, text in enumerate(lines, start=1):
+        words = text.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
+            cell = Cell(name, words[2:])
+            continue
+        if cell is None:
+            continue
+        if head == ".ends":
+            break
+        try:
+            if head.startswith("r") and len(words) >= 4:
+                cell.resistors.append((words[1], words[2], value(words[3])))
+            elif head.startswith("c") and len(words) >= 4:
+                cell.capacitors.append((words[1], words[2], value(words[3])))
+            elif head.startswith("x"):
+                nets = [w for w in words[1:] if "=" not in w]
+                cell.devices.append((nets[-1].lower(), nets[:-1], parameters(words[1:])))
+            else:
+                raise ExtractedError(f"element {words[0]} is not read")
+        except (ExtractedError, IndexError) as error:
+            raise ExtractedError(f"{path}: line '{text[:60]}' does not read ({error})") from None
+    if cell is None:
+        raise ExtractedError(f"{path} holds no subcircuit {name}")
+    if not cell.capacitors and not cell.resistors:
+        raise ExtractedError(f"{path}: {name} holds no wiring capacitance or resistance")
+    return cell
+
+
+def group(net):
+    """The labelled net that a piece of extracted wiring belongs to."""
+    return net.split("__")[0]
+
+
+def capacitances(cell):
+    """Wiring capacitances mapped onto the half-circuit, each at half weight since both sides are summed.
+
+    A capacitor between nodes of opposite sides becomes an anti-capacitor: in differential mode its
+    far end moves opposite to its near end.
+    """
+    totals = {}
+    for a, b, farads in cell.capacitors:
+        ends = [SIDE_NET.get(group(a)), SIDE_NET.get(group(b))]
+        ends = [end for end in ends if end is not None]
+        if not ends:
+            continue
+        if len(ends) == 1:
+            key = (ends[0][0], None, False)
+        else:
+            (u, su), (v, sv) = sorted(ends)
+            key = (u, v, su != sv)
+        totals[key] = totals.get(key, 0.0) + farads * 1e15 / 2
+    return tuple((u, v, anti, ff) for (u, v, anti), ff in sorted(totals.items(), key=str))
+
+
+def device_ohm(kind, params, design, passives, rcode):
+    """DC resistance of a kit device at a corner, or None where it passes no current at DC."""
+    if kind == "rppd":
+        return banks.rppd_ohm(value(params["w"]) * 1e6, value(params["l"]) * 1e6) * passives.rppd_scale
+    return None
+
+
+def emitter_resistance(cell, design, passives, rcode):
+    """Resistance from each Q2 emitter to the gnd port, through the drawn R bank and its wiring.
+
+    Returns the common-mode (both emitters carrying equal current) and the differential figure.
+    """
+    gates = {f"r{bit}": bool(rcode >> bit & 1) for bit in range(design.rbank.bits)}
+    elements = [(a, b, 1 / ohm) for a, b, ohm in cell.resistors if ohm > 0 and ohm < 1e12]
+    for kind, nets, params in cell.devices:
+        if kind == "rppd":
+            elements.append((nets[0], nets[1], 1 / device_ohm(kind, params, design, passives, rcode)))
+        elif kind == "sg13_lv_nmos":
+            drain, gate, source = nets[0], nets[1], nets[2]
+            if gates.get(group(gate)):
+                on = passives.switch_on_ohm_um / (value(params["w"]) * 1e6)
+                elements.append((drain, source, 1 / on))
+
+    # Keep the part joined to the emitters by resistance
+    emitters = [HALF_NODES["emitter"][0], HALF_NODES["emitter"][1]]
+    joined = {}
+    for a, b, _ in elements:
+        joined.setdefault(a, set()).add(b)
+        joined.setdefault(b, set()).add(a)
+    for net in emitters + [GROUND]:
+        if net not in joined:
+            raise ExtractedError(f"net {net} has no resistive path in {cell.name}")
+    reached, frontier = set(emitters), list(emitters)
+    while frontier:
+        for other in joined[frontier.pop()]:
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    if GROUND not in reached:
+        raise ExtractedError(f"the emitters of {cell.name} reach no gnd port through resistance")
+
+    # Solve with gnd held at zero, a unit current into each emitter in turn
+    nodes = sorted(reached - {GROUND})
+    index = {net: k for k, net in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, conductance in elements:
+        if a not in reached:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                g[index[x], index[x]] += conductance
+                if y in index:
+                    g[index[x], index[y]] -= conductance
+    currents = np.zeros((len(nodes), 2))
+    for k, net in enumerate(emitters):
+        currents[index[net], k] = 1.0
+    try:
+        volts = np.linalg.solve(g, currents)
+    except np.linalg.LinAlgError:
+        raise ExtractedError(f"the resistive network of {cell.name} has a floating part") from None
+    own = (volts[index[emitters[0]], 0] + volts[index[emitters[1]], 1]) / 2
+    mutual = (volts[index[emitters[0]], 1] + volts[index[emitters[1]], 0]) / 2
+    return own + mutual, own - mutual
+
+
+def parasitics(path, design, passives, rcode, bank_ohm):
+    """Parasitics of the extracted cell at one code, with bank_ohm the schematic R bank at the corner."""
+    cell = read_cell(path)
+    common, differential = emitter_resistance(cell, design, passives, rcode)
+    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm)

@@ -1,0 +1,288 @@
+# Sizing report and proposals
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from bocsizer import amplifier, banks, design, device, line, stage
+
+EXTREME_CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
+DEFAULT_CODE = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
+MARGIN_DB = 1.5
+
+# A proposal may peak as much as the record does, and at least this much, so that the search
+# cannot buy bandwidth with ringing
+PEAKING_FLOOR_DB = 1.0
+
+# Frequencies of the stage figures: the midband point and one near the lines' working band
+MIDBAND_HZ = 2e9
+STAGE_HZ = 50e9
+
+# Proposal grid: stage counts around the record's, IREF steps and line inductances
+STAGE_STEPS = (-1, 0, 1)
+IREF_STEPS = (0.8, 0.9, 1.0, 1.1, 1.2)
+LINE_PH = (50.0, 55.0, 60.0, 62.5, 65.0, 70.0, 75.0, 80.0, 85.0, 90.0)
+RBANK_SCALES = (0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25)
+SEARCH_PER_DECADE = 25
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Rows:
+    """The limits that sizing works to, read from the specification."""
+    gain_min_db: float
+    bandwidth_min_ghz: float
+    power_max_w: float
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """The worst figures of one candidate over every corner and extreme code."""
+    stages: int
+    iref_ma: float
+    line_ph: float
+    padding_ff: float
+    gain_db: float
+    gain_at: str
+    bw_ghz: float
+    bw_at: str
+    peaking_db: float
+    power_w: float
+
+
+def read_rows(path=device.LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path} is missing")
+    try:
+        with path.open("rb") as stream:
+            specs = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+        return Rows(float(specs["gain"]["min"]), float(specs["bandwidth"]["min"]), float(specs["power"]["max"]))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: the gain, bandwidth and power rows do not read ({error})") from None
+
+
+def least(items, key):
+    """The item with the least key; the first of equals."""
+    items = list(items)
+    if not items:
+        raise SizingError("nothing to compare")
+    best = items[0]
+    for item in items[1:]:
+        if key(item) < key(best):
+            best = item
+    return best
+
+
+def where(prediction):
+    return f"{prediction.corner} ccode {prediction.ccode} rcode {prediction.rcode}"
+
+
+def power_w(design, corner, bias):
+    """DC power from VCC: every half-stage, the reference current and the two followers."""
+    amp = design.amplifier
+    followers = (corner.vdd - 1.0) / amp.pulldown_ohm + 1.0 / amp.pulldown_ohm
+    return corner.vdd * (2 * amp.stages * bias.stage_ma * 1e-3 + amp.iref_ma * 1e-3 + followers)
+
+
+def search_hz():
+    start, stop, _ = amplifier.bench.SWEEP
+    count = int(round(math.log10(stop / start) * SEARCH_PER_DECADE))
+    return [start * 10 ** (k / SEARCH_PER_DECADE) for k in range(count + 1)]
+
+
+def evaluate(record, corners, headers, folder, netlist, codes=EXTREME_CODES, hz=None, rbank_scale=1.0):
+    """Predictions at every corner and code."""
+    predictions = []
+    for corner in corners:
+        for ccode, rcode in codes:
+            predictions.append(amplifier.predict(record, corner, headers[corner.name], ccode, rcode,
+                                                 Path(folder) / corner.name, netlist, hz, rbank_scale))
+    return predictions
+
+
+def outcome(record, corners, predictions):
+    by_name = {c.name: c for c in corners}
+    weakest_gain = least(predictions, lambda p: p.gain_db)
+    narrowest = least(predictions, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
+    power = max(power_w(record, by_name[p.corner], p.bias) for p in predictions)
+    return Outcome(record.amplifier.stages, record.amplifier.iref_ma, record.line.base_l_ph, record.line.padding_ff,
+                   weakest_gain.gain_db, where(weakest_gain), narrowest.bw_ghz, where(narrowest),
+                   max(peaking_db(p) for p in predictions), power)
+
+
+def peaking_db(prediction):
+    """How far the response rises above its midband value before the 3-dB bandwidth."""
+    inside = [g for f, g in zip(prediction.hz, prediction.response) if f <= prediction.bw_ghz * 1e9]
+    return 20 * math.log10(max(inside) / prediction.response[0])
+
+
+def stage_capacitances(record, point, ccode, bank_ohm, parasitics, hz=STAGE_HZ):
+    """Input and output capacitance and input conductance of one half-stage at hz."""
+    y = amplifier.stage_two_port(record, point, ccode, bank_ohm, parasitics, [hz])[0]
+    w = stage.omega(hz)
+    return y[0, 0].imag / w * 1e15, y[1, 1].imag / w * 1e15, y[0, 0].real * 1e3
+
+
+def padding_for(record, point, bank_ohm, parasitics):
+    """Collector padding that gives the collector tap the base tap's capacitance, so both lines match."""
+    cin, cout, _ = stage_capacitances(record, point, banks.DEFAULT_CCODE, bank_ohm, parasitics)
+    return max(0.0, record.line.base_c_ff + cin - record.line.collector_c_ff - cout)
+
+
+def candidate(record, stages, iref_ma, line_ph, padding_ff):
+    record = design.changed(record, "amplifier", stages=stages, iref_ma=iref_ma)
+    return design.changed(record, "line", base_l_ph=line_ph, collector_l_ph=line_ph, padding_ff=padding_ff)
+
+
+def choose(outcomes, rows, peaking_db):
+    """The widest worst-case bandwidth among candidates that keep the gain margin and peak no more than
+    peaking_db; of those within 1 GHz of it, the one of least power."""
+    floor = rows.gain_min_db + MARGIN_DB
+    keeping = [o for o in outcomes if o.gain_db >= floor and o.peaking_db <= peaking_db]
+    if not keeping:
+        raise SizingError(f"no candidate keeps {floor:g} dB of gain with at most {peaking_db:.2f} dB of peaking")
+    widest = max(o.bw_ghz for o in keeping)
+    close = [o for o in keeping if o.bw_ghz >= widest - 1.0]
+    return least(close, lambda o: o.power_w)
+
+
+def propose(record, corners, headers, folder, netlist, rows, peaking_db, progress=print):
+    """Search stage count, IREF and line inductance for the widest worst-case bandwidth."""
+    hz = search_hz()
+    outcomes = []
+    for step in STAGE_STEPS:
+        stages = record.amplifier.stages + step
+        if stages < 1:
+            continue
+        for scale in IREF_STEPS:
+            iref = round(record.amplifier.iref_ma * scale, 4)
+            trial = candidate(record, stages, iref, record.line.base_l_ph, record.line.padding_ff)
+
+            # Match the padding to this bias at tt and the default code
+            typical = corners[0]
+            bias, point, parasitics = amplifier.operating_point(
+                trial, typical, headers[typical.name], banks.DEFAULT_RCODE, Path(folder) / typical.name, netlist)
+            padding = round(padding_for(trial, point, bias.bank_ohm, parasitics), 1)
+            for inductance in LINE_PH:
+                trial = candidate(record, stages, iref, inductance, padding)
+                result = outcome(trial, corners, evaluate(trial, corners, headers, folder, netlist, hz=hz))
+                outcomes.append(result)
+            tried = [o for o in outcomes if o.stages == stages and o.iref_ma == iref]
+            best = max((o for o in tried if o.peaking_db <= peaking_db), key=lambda o: o.bw_ghz, default=tried[0])
+            progress(f"size: {stages} stages, IREF {iref:g} mA: widest {best.bw_ghz:.1f} GHz at {best.line_ph:g} pH, "
+                     f"gain {best.gain_db:.2f} dB, peaking {best.peaking_db:.2f} dB")
+    return choose(outcomes, rows, peaking_db), outcomes
+
+
+def rbank_span(record, corners, headers, folder, netlist, rows):
+    """The R bank scales that keep the gain row with margin at rcode 0 and the bandwidth row at rcode 31."""
+    hz = search_hz()
+    usable = []
+    for scale in RBANK_SCALES:
+        predictions = evaluate(record, corners, headers, folder, netlist, hz=hz, rbank_scale=scale)
+        gain = least(predictions, lambda p: p.gain_db).gain_db
+        bandwidth = least(predictions, lambda p: p.bw_ghz).bw_ghz
+        if gain >= rows.gain_min_db + MARGIN_DB and bandwidth >= rows.bandwidth_min_ghz:
+            usable.append(scale)
+    return usable
+
+
+def stage_lines(record, prediction):
+    """Device parameters and stage figures of one prediction."""
+    q2 = prediction.point.q2
+    bank = prediction.bias.bank_ohm
+    wiring = prediction.parasitics.emitter_wiring_ac_ohm
+    degeneration = bank + wiring + q2.re_ohm
+    ce = amplifier.cbank_capacitance_ff(record, prediction.ccode, prediction.point.passives, STAGE_HZ)
+    w = stage.omega(STAGE_HZ)
+    cpi = (q2.cbe_ff + q2.cbex_ff) * 1e-15
+    cin, cout, gin = stage_capacitances(record, prediction.point, prediction.ccode, bank, prediction.parasitics)
+    y = amplifier.stage_two_port(record, prediction.point, prediction.ccode, bank, prediction.parasitics,
+                                 [MIDBAND_HZ, STAGE_HZ])
+    thesis_gm = stage.rc_degenerated_gm(q2.gm_s, cpi, q2.rb_ohm, degeneration, ce * 1e-15, stage.omega(MIDBAND_HZ))
+    thesis_cin = stage.degenerated_input_capacitance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e15
+    thesis_gin = stage.degenerated_input_conductance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e3
+    zero = stage.degeneration_zero(bank + wiring, ce * 1e-15) / (2 * math.pi * 1e9)
+    pole = stage.gm_pole(cpi, q2.gm_s, q2.rb_ohm, degeneration) / (2 * math.pi * 1e9)
+    ln = record.line
+    base_c = ln.base_c_ff + cin
+    collector_c = ln.collector_c_ff + ln.padding_ff + cout
+    return [
+        f"  {prediction.corner:9s} ccode {prediction.ccode:2d} rcode {prediction.rcode:2d}: "
+        f"Q2 {q2.ic_ma:.2f} mA, gm {q2.gm_s * 1e3:.0f} mS, beta {q2.beta:.0f}, Cpi {q2.cpi_ff:.1f} fF, "
+        f"Cmu {q2.cmu_ff:.1f} fF, rb {q2.rb_ohm:.1f} ohm, re {q2.re_ohm:.1f} ohm, "
+        f"ro {1 / max(abs(q2.go_s), 1e-12) / 1e3:.0f} kohm, Ccs {q2.ccs_ff:.1f} fF",
+        f"      degeneration {bank:.2f} + {wiring:.2f} wiring + {q2.re_ohm:.2f} re ohm, C bank {ce:.1f} fF, "
+        f"zero {zero:.0f} GHz, gm pole {pole:.0f} GHz",
+        f"      effective gm {abs(y[0][1, 0]) * 1e3:.1f} mS (3.1-12: {abs(thesis_gm) * 1e3:.1f} mS), "
+        f"at 50 GHz Cin {cin:.1f} fF and Gin {gin:.2f} mS (3.1-8, 3.1-9: {thesis_cin:.1f} fF, {thesis_gin:.2f} mS), "
+        f"Cout {cout:.1f} fF",
+        f"      base line {line.impedance_ohm(ln.base_l_ph, base_c):.1f} ohm, cutoff "
+        f"{line.cutoff_ghz(ln.base_l_ph, base_c):.0f} GHz; collector line "
+        f"{line.impedance_ohm(ln.collector_l_ph, collector_c):.1f} ohm, cutoff "
+        f"{line.cutoff_ghz(ln.collector_l_ph, collector_c):.0f} GHz",
+        f"      predicted gain {prediction.gain_db:.2f} dB, bandwidth {prediction.bw_ghz:.1f} GHz, "
+        f"stage {prediction.bias.stage_ma:.2f} mA",
+    ]
+
+
+def size(record, corners, folder, netlist=None, rows=None, search=True, progress=print):
+    """The sizing report: figures at each corner and extreme code, then the proposal beside the record."""
+    rows = rows or read_rows()
+    headers = {c.name: device.corner_header(c) for c in corners}
+    lines = [f"sizing of {record.path} at {', '.join(c.name for c in corners)}"
+             + (f", with the parasitics of {netlist}" if netlist else ", schematic only"), ""]
+    predictions = evaluate(record, corners, headers, folder, netlist)
+    for prediction in predictions:
+        lines += stage_lines(record, prediction)
+    current = outcome(record, corners, predictions)
+    lines += ["", f"record: worst gain {current.gain_db:.2f} dB ({current.gain_at}), "
+                  f"worst bandwidth {current.bw_ghz:.1f} GHz ({current.bw_at}), peaking up to {current.peaking_db:.2f} dB, "
+                  f"power up to {current.power_w:.3f} W"]
+
+    # Compare with the lossless count of 3.1-1 at the least effective gm
+    def effective(p):
+        return abs(amplifier.stage_two_port(record, p.point, p.ccode, p.bias.bank_ohm, p.parasitics, [MIDBAND_HZ])[0][1, 0])
+    weakest = least(predictions, effective)
+    gm = effective(weakest)
+    stages = record.amplifier.stages
+    lines.append(f"3.1-1 at the least effective gm, {gm * 1e3:.1f} mS ({where(weakest)}): {stages} lossless stages "
+                 f"give {amplifier.gain_db(stages, gm, record.line.z0_ohm):.2f} dB, and "
+                 f"{amplifier.stages_for(rows.gain_min_db, MARGIN_DB, gm, record.line.z0_ohm)} reach "
+                 f"{rows.gain_min_db + MARGIN_DB:g} dB")
+    if not search:
+        return "\n".join(lines)
+
+    progress("size: searching stage count, IREF and line inductance")
+    chosen, _ = propose(record, corners, headers, folder, netlist, rows,
+                        max(PEAKING_FLOOR_DB, current.peaking_db), progress)
+    proposed = candidate(record, chosen.stages, chosen.iref_ma, chosen.line_ph, chosen.padding_ff)
+    progress("size: searching the R bank span")
+    scales = rbank_span(proposed, corners, headers, folder, netlist, rows)
+    low, high = record.rbank.span_ohm
+    span = (f"{min(scales) * low:.1f} to {max(scales) * high:.1f} ohm (scales {min(scales):g} to {max(scales):g})"
+            if scales else "none of the scales tried")
+    rows_text = [
+        ("stages", f"{record.amplifier.stages}", f"{chosen.stages}"),
+        ("line inductance", f"{record.line.base_l_ph:g} and {record.line.collector_l_ph:g} pH",
+         f"{chosen.line_ph:g} and {chosen.line_ph:g} pH"),
+        ("collector padding", f"{record.line.padding_ff:g} fF", f"{chosen.padding_ff:g} fF"),
+        ("stage current", f"{design.stage_ma(record):g} mA (IREF {record.amplifier.iref_ma:g} mA)",
+         f"{chosen.iref_ma * design.replica_ratio(record):g} mA (IREF {chosen.iref_ma:g} mA)"),
+        ("R bank span", f"{low:g} to {high:g} ohm", span),
+        ("worst gain", f"{current.gain_db:.2f} dB", f"{chosen.gain_db:.2f} dB"),
+        ("worst bandwidth", f"{current.bw_ghz:.1f} GHz", f"{chosen.bw_ghz:.1f} GHz"),
+        ("greatest peaking", f"{current.peaking_db:.2f} dB", f"{chosen.peaking_db:.2f} dB"),
+        ("power", f"{current.power_w:.3f} W", f"{chosen.power_w:.3f} W"),
+    ]
+    bound = max(PEAKING_FLOOR_DB, current.peaking_db)
+    lines += ["", f"proposal (gain at least {rows.gain_min_db + MARGIN_DB:g} dB and peaking at most {bound:.2f} dB "
+                  f"everywhere, widest worst bandwidth):",
+              f"  {'':20s} {'record':32s} proposed"]
+    lines += [f"  {name:20s} {now:32s} {new}" for name, now, new in rows_text]
+    return "\n".join(lines)

@@ -1,0 +1,256 @@
+# Sizing report, proposal and agreement
+
+import math
+import tomllib
+from types import SimpleNamespace
+
+import pytest
+
+from bocsizer import agreement, benchmark, cli, device, sizing
+
+ROWS = sizing.Rows(gain_min_db=10.0, bandwidth_min_ghz=60.0, power_max_w=1.2)
+
+
+def outcome(gain_db, bw_ghz, power_w=0.25, peaking_db=0.5, stages=6):
+    return sizing.Outcome(stages, 1.5, 62.5, 15.0, gain_db, "here", bw_ghz, "there", peaking_db, power_w)
+
+
+# Thesis example
+
+def thesis_rows(tmp_path, capsys):
+    assert cli.main(["size", "--thesis", "--work", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    rows = {}
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        rows[words[0]] = float(words[1])
+    return rows
+
+
+def test_thesis_example_reproduces_the_cases(tmp_path, capsys, cases):
+    rows = thesis_rows(tmp_path, capsys)
+    with (cases / "thesis.toml").open("rb") as stream:
+        expected = tomllib.load(stream)
+    for name, case in expected.items():
+        print(f"{name}: {rows[name]:.4g}, thesis {case['value']:g}")
+        assert rows[name] == pytest.approx(case["value"], abs=case["tolerance"]), name
+
+
+def test_thesis_effective_gm_against_hand(tmp_path, capsys):
+    rows = thesis_rows(tmp_path, capsys)
+
+    # Resistive degeneration at low frequency: gm / (1 + gm (RE + re)), with the zero and pole far above 2 GHz
+    gm = rows["q2_gm_ms"] * 1e-3
+    hand = gm / (1 + gm * (15.0 + rows["q2_re_ohm"])) * 1e3
+    print(f"effective gm {rows['effective_gm_ms']:.3f} mS, hand {hand:.3f} mS")
+    assert rows["effective_gm_ms"] == pytest.approx(hand, rel=0.01)
+    assert rows["resistive_gm_ms"] == pytest.approx(hand, rel=0.01)
+    assert rows["zero_ghz"] < rows["gm_pole_ghz"]
+
+
+def test_size_needs_a_record_or_the_thesis(capsys):
+    assert cli.main(["size"]) == 2
+    assert "needs a design record" in capsys.readouterr().err
+
+
+def test_size_refuses_an_unknown_corner(record_path, tmp_path, capsys):
+    assert cli.main(["size", str(record_path), "--corner", "nokit", "--work", str(tmp_path)]) == 2
+    assert "no corner named nokit" in capsys.readouterr().err
+
+
+def test_size_refuses_garbled_limits(record_path, tmp_path, cases, capsys):
+    limits = cases / "corners_garbled.toml"
+    assert cli.main(["size", str(record_path), "--limits", str(limits), "--work", str(tmp_path)]) == 2
+    print(capsys.readouterr().err)
+
+
+# Worst picks
+
+@pytest.mark.parametrize("values", [(3.0, 1.0, 2.0), (1.0, 3.0, 2.0), (2.0, 3.0, 1.0)])
+def test_least_in_any_order(values):
+    assert sizing.least(values, lambda v: v) == 1.0
+
+
+def test_least_keeps_the_first_of_equals():
+    items = [("a", 1.0), ("b", 1.0)]
+    assert sizing.least(items, lambda item: item[1]) == ("a", 1.0)
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least([], lambda v: v)
+
+
+def prediction(corner, ccode, rcode, gain_db, bw_ghz):
+    hz = [2e9, 50e9, 100e9, 200e9]
+    return SimpleNamespace(corner=corner, ccode=ccode, rcode=rcode, gain_db=gain_db, bw_ghz=bw_ghz,
+                           bias=SimpleNamespace(stage_ma=6.0), hz=hz, response=[4.0, 4.0, 3.0, 1.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_outcome_picks_the_worst_gain_and_bandwidth_in_both_orders(real_design, order):
+    corners = device.read_corners()
+    predictions = [prediction("tt", 0, 0, 13.0, 90.0), prediction("slow_hot", 0, 31, 12.0, 95.0),
+                   prediction("fast_cold", 31, 0, 14.0, 80.0)][::order]
+    result = sizing.outcome(real_design, corners, predictions)
+    print(result)
+    assert result.gain_db == 12.0 and result.gain_at == "slow_hot ccode 0 rcode 31"
+    assert result.bw_ghz == 80.0 and result.bw_at == "fast_cold ccode 31 rcode 0"
+
+
+def test_peaking_against_hand():
+    rising = SimpleNamespace(hz=[2e9, 50e9, 100e9, 150e9], response=[4.0, 4.4, 5.0, 2.0], bw_ghz=120.0)
+    flat = SimpleNamespace(hz=[2e9, 50e9, 100e9], response=[4.0, 3.9, 2.0], bw_ghz=80.0)
+    assert sizing.peaking_db(rising) == pytest.approx(20 * math.log10(5.0 / 4.0))
+    assert sizing.peaking_db(flat) == 0.0
+
+
+# Proposal choice
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_widest_that_keeps_the_margin(order):
+    outcomes = [outcome(11.49, 120.0), outcome(11.5, 100.0), outcome(12.0, 90.0)][::order]
+    chosen = sizing.choose(outcomes, ROWS, 1.0)
+    print(chosen)
+    assert chosen.bw_ghz == 100.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_refuses_peaking_past_its_bound(order):
+    outcomes = [outcome(12.0, 120.0, peaking_db=1.01), outcome(12.0, 100.0, peaking_db=1.0)][::order]
+    assert sizing.choose(outcomes, ROWS, 1.0).bw_ghz == 100.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_less_power_among_close_bandwidths(order):
+    outcomes = [outcome(12.0, 100.0, power_w=0.30), outcome(12.0, 99.5, power_w=0.25),
+                outcome(12.0, 98.9, power_w=0.20)][::order]
+    chosen = sizing.choose(outcomes, ROWS, 1.0)
+    assert (chosen.bw_ghz, chosen.power_w) == (99.5, 0.25)
+
+
+def test_choice_fails_when_nothing_keeps_the_margin():
+    with pytest.raises(sizing.SizingError, match="11.5 dB"):
+        sizing.choose([outcome(11.4, 120.0)], ROWS, 1.0)
+
+
+def test_stage_count_for_a_target():
+    # 3.1-1: 11.5 dB with 30 mS at 50 ohm needs 10**(11.5/20) * 2 / (0.03 * 50) = 5.011 stages,
+    # and with 30.2 mS, 4.977 stages
+    from bocsizer import amplifier
+    assert amplifier.stages_for(10.0, 1.5, 0.03, 50.0) == 6
+    assert amplifier.stages_for(10.0, 1.5, 0.0302, 50.0) == 5
+    assert amplifier.stages_for(10.0, 1.4, 0.03, 50.0) == 5
+    assert amplifier.gain_db(5, 0.03, 50.0) == pytest.approx(20 * math.log10(3.75))
+
+
+def test_rows_from_the_specification():
+    rows = sizing.read_rows()
+    assert rows == sizing.Rows(10.0, 60.0, 1.2)
+
+
+def test_rows_missing_or_garbled_fail(tmp_path, cases):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.read_rows(tmp_path / "none.toml")
+    with pytest.raises(sizing.SizingError):
+        sizing.read_rows(cases / "corners_garbled.toml")
+
+
+# Agreement bench
+
+@pytest.mark.parametrize("predicted, simulated", [(13.0, 14.0), (14.0, 13.0)])
+def test_errors_are_magnitudes_in_both_orders(predicted, simulated):
+    gain, bandwidth = agreement.errors(predicted, simulated, 110.0 if predicted > simulated else 90.0, 100.0)
+    assert gain == pytest.approx(1.0)
+    assert bandwidth == pytest.approx(10.0)
+
+
+def test_errors_just_past_the_rows():
+    gain, bandwidth = agreement.errors(12.0, 13.51, 115.1, 100.0)
+    assert gain > 1.5 and bandwidth > 15
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1.0, 1.0, 1.0), (1.0, 1.0, math.inf, 1.0), (1.0, 1.0, 1.0, 0.0)])
+def test_errors_refuse_values_that_cannot_be_compared(values):
+    with pytest.raises(agreement.AgreementError):
+        agreement.errors(*values)
+
+
+def test_environment_must_be_complete():
+    with pytest.raises(agreement.AgreementError, match="SIGNOFF_NETLIST"):
+        agreement.environment(source={name: "x" for name in agreement.NEEDED if name != "SIGNOFF_NETLIST"})
+
+
+@pytest.mark.parametrize("text, value", [("16", 16), ("16.0", 16)])
+def test_code_reads_whole(text, value):
+    assert agreement.whole(text, "code") == value
+
+
+@pytest.mark.parametrize("text", ["16.5", "sixteen"])
+def test_code_refuses_garbled(text):
+    with pytest.raises(agreement.AgreementError):
+        agreement.whole(text, "code")
+
+
+def test_agreement_without_signoff_fails(monkeypatch, capsys):
+    for name in agreement.NEEDED:
+        monkeypatch.delenv(name, raising=False)
+    assert agreement.main([]) == 2
+    assert "signoff did not set" in capsys.readouterr().err
+
+
+def test_agreement_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_DIR": str(tmp_path),
+              "SIGNOFF_VDD": "3.6", "SIGNOFF_TEMP": "27", "SIGNOFF_VDDD": "1.2", "SIGNOFF_CCODE": "16",
+              "SIGNOFF_RCODE": "16"}
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert agreement.main([]) == 2
+    assert "none.spice is missing" in capsys.readouterr().err
+
+
+def test_simulation_deck_includes_the_header_and_netlist(real_design, tmp_path):
+    deck = agreement.simulation_deck(real_design, tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = deck.splitlines()
+    assert lines[0].startswith("* agreement: ac bench on the extracted twd_cell")
+    assert lines[1] == f".include {(tmp_path / 'header.spice').resolve()}"
+    assert lines[2] == f".include {(tmp_path / 'cells.spice').resolve()}"
+    assert "Xstage1 base_p_1 base_n_1" in deck and deck.count("ac dec") == 1
+
+
+# Benchmark report
+
+def test_benchmark_ratio():
+    rows = [("tt", 0, 0, 13.0, 13.1, 150.0, 145.0, 0.05, 10.0), ("slow_hot", 0, 31, 12.0, 12.1, 85.0, 84.0, 0.05, 50.0)]
+    text = benchmark.report(rows)
+    print(text)
+    assert text.splitlines()[-1] == "total: tool 0.10 s, ngspice 60.0 s, ratio 600"
+
+
+def test_benchmark_refuses_a_zero_time():
+    with pytest.raises(agreement.AgreementError):
+        benchmark.report([("tt", 0, 0, 13.0, 13.1, 150.0, 145.0, 0.0, 10.0)])
+
+
+# Report
+
+def test_report_at_one_corner(record_path, tmp_path, capsys):
+    assert cli.main(["size", str(record_path), "--corner", "tt", "--no-search", "--work", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    gains = {}
+    for line in text.splitlines():
+        if "ccode" in line and "rcode" in line and "Q2" in line:
+            words = line.split()
+            code = (int(words[2]), int(words[4].rstrip(":")))
+        if "predicted gain" in line:
+            gains[code] = float(line.split()[2])
+    assert sorted(gains) == [(0, 0), (0, 31), (31, 0), (31, 31)]
+
+    # A smaller R bank degenerates less, so rcode 31 has the higher gain
+    assert gains[(0, 31)] > gains[(0, 0)] + 0.5
+    assert "3.1-1 at the least effective gm" in text
+    assert "proposal" not in text

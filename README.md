@@ -2,7 +2,7 @@
 
 bocsizer sizes the front end of optical-modulator drivers on IHP SG13G2. Its first design is twdriver, a differential distributed amplifier for a segmented Mach-Zehnder modulator. Each stage of twdriver is a pseudo-differential pair of degenerated cascodes, and each emitter is degenerated to ground by a tunable network of a C bank and an R bank. A scan chain loads the two 5-bit codes `ccode` and `rcode`.
 
-This release holds the two tuning-bank cells, the amplifier's unit cell, the control path that loads the banks as XSPICE models and Verilog, the C bank bench and the amplifier's AC bench. The whole core, the transistor-level decoder and scan chain, the large-signal benches and the sizing equations come next, and `signoff/pending` lists each of them.
+This release holds the two tuning-bank cells, the amplifier's unit cell, the control path that loads the banks as XSPICE models and Verilog, the C bank bench, the amplifier's AC bench, and the sizing tool that predicts the amplifier's gain and bandwidth. The whole core, the transistor-level decoder and scan chain and the large-signal benches come next, and `signoff/pending` lists each of them.
 
 ## The tuning banks
 
@@ -113,13 +113,13 @@ The bench `ac` joins six extracted `twd_cell` stages with line sections, as the 
 
 | Line entry | Value |
 |---|---|
-| base and collector inductance | 62.5 pH a section |
+| base and collector inductance | 70 pH a section |
 | series resistance | 0.5 ohm a section |
-| stage input, stage output | 25 fF, 10 fF |
-| collector padding | 15 fF a tap |
-| impedance, delay, cutoff | 50 ohm, 1.25 ps, 255 GHz |
+| stage input, stage output | 28 fF, 11.8 fF |
+| collector padding | 16.2 fF a tap |
+| impedance, delay, cutoff | 50 ohm, 1.40 ps, 227 GHz |
 
-The stage capacitances come from an AC run of the schematic cell at tt with its bases at the bench's bias. `bocsizer summary` prints the line figures from the record.
+The stage capacitances are the sizing tool's figures for the extracted cell at tt and the default code, at 50 GHz. `bocsizer summary` prints the line figures from the record.
 
 A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica's transistors and resistors are kit devices in the bench, and `twd_core` will hold them. The bias node's 100 pF decoupling and the 100 pF input coupling capacitors are ideal elements of the bench.
 
@@ -135,24 +135,65 @@ The bench starts the XSPICE chain at the code under test with `sle` high, runs o
 | `q1_vce_min_v`, `q1_vce_max_v` | least and greatest resting Vce of Q1 |
 | `applied_ccode`, `applied_rcode` | the code that the gates apply |
 
-The signoff run on the extracted cells gave these figures.
+The run `signoff sim signoff/twdriver.toml ac agreement -j 6` on the extracted cells gave these figures with the 70 pH lines.
 
 | Corner | ccode, rcode | Gain | Bandwidth | Power | Stage current | Q1 Vce |
 |---|---|---|---|---|---|---|
-| tt | 0, 0 | 13.33 dB | 144.4 GHz | 0.249 W | 5.49 mA | 1.40 V |
-| tt | 0, 31 | 14.58 dB | 128.9 GHz | 0.249 W | 5.50 mA | 1.40 V |
-| tt | 31, 0 | 13.34 dB | 141.3 GHz | 0.249 W | 5.49 mA | 1.40 V |
-| tt | 31, 31 | 14.59 dB | 127.9 GHz | 0.249 W | 5.50 mA | 1.40 V |
-| slow_hot | 0, 0 | 12.04 dB | 103.7 GHz | 0.233 W | 5.39 mA | 1.38 V |
-| slow_hot | 0, 31 | 13.12 dB | 84.4 GHz | 0.232 W | 5.38 mA | 1.38 V |
-| slow_hot | 31, 0 | 12.05 dB | 103.1 GHz | 0.233 W | 5.39 mA | 1.38 V |
-| slow_hot | 31, 31 | 13.12 dB | 86.5 GHz | 0.232 W | 5.38 mA | 1.38 V |
-| fast_cold | 0, 0 | 14.61 dB | 203.5 GHz | 0.262 W | 5.52 mA | 1.43 V |
-| fast_cold | 0, 31 | 16.02 dB | 186.2 GHz | 0.263 W | 5.53 mA | 1.43 V |
-| fast_cold | 31, 0 | 14.61 dB | 200.2 GHz | 0.262 W | 5.52 mA | 1.43 V |
-| fast_cold | 31, 31 | 16.02 dB | 180.9 GHz | 0.263 W | 5.53 mA | 1.43 V |
+| tt | 0, 0 | 13.34 dB | 150.6 GHz | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 0, 31 | 14.59 dB | 131.5 GHz | 0.249 W | 5.50 mA | 1.40 V |
+| tt | 31, 0 | 13.34 dB | 146.9 GHz | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 31, 31 | 14.59 dB | 130.1 GHz | 0.249 W | 5.50 mA | 1.40 V |
+| slow_hot | 0, 0 | 12.04 dB | 106.9 GHz | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 0, 31 | 13.12 dB | 91.5 GHz | 0.232 W | 5.38 mA | 1.38 V |
+| slow_hot | 31, 0 | 12.05 dB | 105.9 GHz | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 31, 31 | 13.12 dB | 93.0 GHz | 0.232 W | 5.38 mA | 1.38 V |
+| fast_cold | 0, 0 | 14.61 dB | 194.9 GHz | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 0, 31 | 16.02 dB | 192.9 GHz | 0.263 W | 5.53 mA | 1.43 V |
+| fast_cold | 31, 0 | 14.61 dB | 193.2 GHz | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 31, 31 | 16.02 dB | 190.7 GHz | 0.263 W | 5.53 mA | 1.43 V |
 
 The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted cell adds about 0.9 ohm of emitter wiring and 1.6 ohm of ground return to each R bank, and the replica's copies of the R bank are schematic resistors without that wiring.
+
+## The sizing tool
+
+The tool predicts the amplifier's response without a circuit simulator. It reads the small-signal parameters of npn13G2 from one ngspice operating point of single devices at the stage's predicted bias, with the kit's models at the corner, and builds each half-stage from them as a hybrid-pi network of Q2 under Q1, with the R bank, the C bank and its switches, and the cascode's damping and decoupling. The half-stages then sit between the base and collector line sections of the ac bench, with its source, coupling and terminations, and the tool solves that network at each frequency. Gain and bandwidth are read from the response as the bench's post script reads them.
+
+| Module | What it computes |
+|---|---|
+| `bocsizer/line.py` | line impedance and cutoff (Equations 3.1-2 and 3.1-3), delay a section, padding for equal delay, reflection and return loss of a termination (3.1-4 and the corrected 3.1-5) |
+| `bocsizer/stage.py` | input capacitance and conductance of the plain and the degenerated stage (3.1-6 to 3.1-9, corrected), effective gm with its pole (3.1-10 and 3.1-11), the RC-degenerated gm (3.1-12), and the nodal networks |
+| `bocsizer/device.py` | npn13G2 parameters and the corner's rppd, switch and MIM values from one ngspice operating point, cached by the deck's text |
+| `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit, and the resistance from each Q2 emitter to ground through the drawn R bank |
+| `bocsizer/amplifier.py` | the stage bias from the replica, the half-stage two-port, the amplifier's response, midband gain and 3-dB bandwidth |
+| `bocsizer/sizing.py` | the report at every corner and extreme code, and the proposal |
+
+The stage current follows from the replica. The Q2 base sits at the replica's Vbe plus IREF through four R bank copies, and the stage current moves from four times IREF by what the emitter wiring and the base line's drop take, over the stage's dynamic resistance. The replica device runs beside the stage's devices at the same Vce.
+
+Run `bocsizer size design/twdriver.toml` from the project's root to print, at each corner and extreme code, the device parameters, the degeneration and its zero, the effective gm, the stage's input capacitance and conductance, the line impedance and cutoff, and the predicted gain and bandwidth. Each stage figure is printed beside the thesis equation's value for comparison. The report ends with a proposal beside the record's values. The proposal has the widest worst-case bandwidth over stage counts around the record's, IREF from 0.8 to 1.2 times the record's and line inductances from 50 pH to 90 pH. It must keep 1.5 dB of gain margin everywhere and may peak no more than the record does. The report also gives the R bank scales that keep both rows. The command never rewrites the record. With `--netlist build/extracted/twd_cell.spice`, after `signoff extract signoff/twdriver.toml twd_cell`, the tool adds the extracted cell's parasitics. A whole report with the search takes about a minute.
+
+`bocsizer size --thesis` reproduces the worked sizing of the thesis, and `tests/cases/thesis.toml` holds each number as a test case.
+
+| Step | Result |
+|---|---|
+| 28 pH and 23 pH lines at 50 ohm (3.1-2, 3.1-3) | 11.2 fF and 9.2 fF |
+| 30 ohm on a 50 ohm line (3.1-4, corrected 3.1-5) | reflection -0.25, return loss 12.04 dB |
+| seven stages for 14.9 dB (3.1-1 at 50 ohm) | 31.77 mS a unit cell |
+| Q2 of six emitters at 6 mA and 1.2 V, tt | gm 168 mS, Cpi 51.5 fF, rb 14.2 ohm, re 4.6 ohm |
+| 15 ohm and 64.1 fF of degeneration | zero at 165.5 GHz, gm pole (3.1-11) at 393 GHz, effective gm (3.1-12) 39.1 mS at 2 GHz |
+
+The thesis gives no bias for Q2, so the example takes the plan's 6 mA at a Vce of 1.2 V. The model's emitter resistance is added to the 15 ohm of degeneration in the pole and the effective gm.
+
+The bench `agreement` runs the tool as a signoff command on the extracted `twd_cell` at each corner, with `ccode` and `rcode` at 16. It predicts gain and bandwidth with the extracted parasitics, simulates the ac bench on the same netlist, and prints both with `gain_error_db` and `bw_error_pct` as magnitudes. The run named above gave these figures.
+
+| Corner | Gain, tool | Gain, ngspice | Error | Bandwidth, tool | Bandwidth, ngspice | Error |
+|---|---|---|---|---|---|---|
+| tt | 13.93 dB | 14.06 dB | 0.12 dB | 147.3 GHz | 139.8 GHz | 5.4 % |
+| slow_hot | 12.45 dB | 12.66 dB | 0.22 dB | 102.3 GHz | 99.7 GHz | 2.6 % |
+| fast_cold | 15.39 dB | 15.43 dB | 0.03 dB | 195.9 GHz | 192.7 GHz | 1.7 % |
+
+The tool placed the lines. With the earlier 62.5 pH sections it predicted a worst bandwidth of 84.9 GHz at slow_hot with `ccode` 0 and `rcode` 31, where signoff measured 84.4 GHz. Its search chose 70 pH, with 16.2 fF of padding, six stages and the same IREF, for a predicted 92.8 GHz at the same gain. Signoff then measured 91.5 GHz there, and the worst gain stayed at 12.04 dB.
+
+`make bench` extracts the unit cell and times the tool against ngspice's AC analysis of the same amplifier at the twelve corner and code points, one thread each, after the tool's device runs are cached.
 
 ## Commands
 
@@ -163,6 +204,10 @@ The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted c
 | `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
 | `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
 | `bocsizer layout design/twdriver.toml twd_cell` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
+| `bocsizer size design/twdriver.toml` | prints the sizing report and the proposal; `--netlist`, `--corner` and `--no-search` narrow it |
+| `bocsizer size --thesis` | reproduces the thesis's worked sizing |
+| `python3 -m bocsizer.agreement` | the agreement bench's command, run by signoff with its environment |
+| `make bench` | times the tool against ngspice at every corner and extreme code |
 
 A record that cannot be read, has an unknown key, names a kit other than ihp-sg13g2, or breaks a kit rule or a target of its own stops the command with a message that names the problem.
 
