@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bocsizer import banks, bench, device, extracted, stage
+from bocsizer import banks, bench, device, extracted, post, stage
 from bocsizer.design import replica_ratio, stage_ma
 from bocsizer.extracted import NONE
 
@@ -180,9 +180,8 @@ def sweep_hz():
 
 def bandwidth_hz(hz, gains):
     """3-dB bandwidth against the first point, read as the post script reads the bench."""
-    from bocsizer.post import crossing_hz
     rows = [{"hz": f, "response": g} for f, g in zip(hz, gains)]
-    return crossing_hz(rows, gains[0] / math.sqrt(2), hz[0])
+    return post.crossing_hz(rows, gains[0] / math.sqrt(2), hz[0])
 
 
 def predict_bias(design, corner, rcode, passives, parasitics, devices=None, rbank_scale=1.0):
@@ -220,8 +219,7 @@ def devices_at(design, corner, header, bias, folder):
         "q1": device.Bias(design.cell.q1_nx, bias.stage_ma, bias.collector_v - bias.middle_v, bias.middle_v),
         "replica": device.Bias(amp.replica_nx, amp.iref_ma, vce, amp.iref_ma * 1e-3 * bias.bank_ohm * replica_ratio(design)),
     }
-    devices, passives = device.measure(header, biases, corner.vddd, corner.temp, folder)
-    return devices, passives
+    return device.measure(header, biases, corner.vddd, corner.temp, folder)
 
 
 def operating_point(design, corner, header, rcode, folder, netlist=None, rbank_scale=1.0):

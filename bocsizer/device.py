@@ -7,14 +7,13 @@ import os
 import shutil
 import subprocess
 import tomllib
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 from bocsizer import banks
 
 LIMITS = Path("signoff/twdriver.limits.toml")
 ZERO_CELSIUS_K = 273.15
-BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Reference devices that scale the record's R bank and switch values to a corner
 REFERENCE_RPPD = (1.0, 4.225)
@@ -114,8 +113,6 @@ class Point:
     replica: Npn
     passives: Passives
 
-
-DEVICES = ("q2", "q1", "replica")
 
 
 def read_corners(path=LIMITS):
@@ -310,6 +307,3 @@ def measure(header, biases, gate_v, ambient_c, folder, cache=True):
     devices = {name: npn(values, name, bias, ambient_c) for name, bias in biases.items()}
     return devices, passives(values)
 
-
-def as_dict(point):
-    return asdict(point)

@@ -162,13 +162,6 @@ def capacitances(cell):
     return tuple((u, v, anti, ff) for (u, v, anti), ff in sorted(totals.items(), key=str))
 
 
-def device_ohm(kind, params, design, passives, rcode):
-    """DC resistance of a kit device at a corner, or None where it passes no current at DC."""
-    if kind == "rppd":
-        return banks.rppd_ohm(value(params["w"]) * 1e6, value(params["l"]) * 1e6) * passives.rppd_scale
-    return None
-
-
 def emitter_resistance(cell, design, passives, rcode):
     """Resistance from each Q2 emitter to the gnd port, through the drawn R bank and its wiring.
 
@@ -178,7 +171,8 @@ def emitter_resistance(cell, design, passives, rcode):
     elements = [(a, b, 1 / ohm) for a, b, ohm in cell.resistors if ohm > 0 and ohm < 1e12]
     for kind, nets, params in cell.devices:
         if kind == "rppd":
-            elements.append((nets[0], nets[1], 1 / device_ohm(kind, params, design, passives, rcode)))
+            ohm = banks.rppd_ohm(value(params["w"]) * 1e6, value(params["l"]) * 1e6) * passives.rppd_scale
+            elements.append((nets[0], nets[1], 1 / ohm))
         elif kind == "sg13_lv_nmos":
             drain, gate, source = nets[0], nets[1], nets[2]
             if gates.get(group(gate)):

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from bocsizer import amplifier, banks, design, device, line, stage
+from bocsizer import amplifier, banks, bench, design, device, line, stage
 
 EXTREME_CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 DEFAULT_CODE = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
@@ -90,7 +90,7 @@ def power_w(design, corner, bias):
 
 
 def search_hz():
-    start, stop, _ = amplifier.bench.SWEEP
+    start, stop, _ = bench.SWEEP
     count = int(round(math.log10(stop / start) * SEARCH_PER_DECADE))
     return [start * 10 ** (k / SEARCH_PER_DECADE) for k in range(count + 1)]
 
