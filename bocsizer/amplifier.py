@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bocsizer import banks, bench, device, extracted, post, stage
+from bocsizer import banks, bench, device, extracted, netlist, post, stage
 from bocsizer.design import replica_ratio, stage_ma
 from bocsizer.extracted import NONE
 
@@ -59,12 +59,14 @@ def rbank_ohm(design, rcode, passives):
     return 1 / conductance
 
 
-def cbank_elements(net, design, ccode, passives, top, name):
-    """The C bank at a corner: each MIM in series with its switch, on or off."""
+def cbank_elements(net, design, ccode, passives, top, name, parasitics=NONE):
+    """The C bank at a corner: each MIM in series with its switch, on or off, and its plate's wiring."""
     engaged = banks.code_map(design, ccode)
     for unit in banks.cbank_units(design):
         plate = f"{name}_{unit.index}"
         net.capacitor(top, plate, banks.cmim_ff(unit.side_um, unit.side_um) * passives.cmim_scale)
+        if parasitics.plate_ff(unit.index) > 0:
+            net.capacitor(plate, "0", parasitics.plate_ff(unit.index))
         if unit.index in engaged:
             net.resistor(plate, "0", passives.switch_on_ohm_um / unit.switch_w_um)
         else:
@@ -93,10 +95,11 @@ def stage_elements(net, design, point, ccode, bank_ohm, parasitics):
         bank = node["bank"]
         net.resistor(node["emitter"], bank, parasitics.emitter_wiring_ac_ohm)
     net.resistor(bank, "0", bank_ohm)
-    cbank_elements(net, design, ccode, point.passives, bank, "plate")
+    cbank_elements(net, design, ccode, point.passives, bank, "plate", parasitics)
 
     # Cascode base: damping to VCAS and decoupling to ground
-    net.resistor(node["cascode"], "0", banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um) * point.passives.rppd_scale)
+    damping = banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um) * point.passives.rppd_scale
+    net.resistor(node["cascode"], "0", point.passives.resistors.get("damping", damping))
     net.capacitor(node["cascode"], "0",
                   banks.cmim_ff(cell.decoupling_side_um, cell.decoupling_side_um) * point.passives.cmim_scale)
 
@@ -192,16 +195,21 @@ def predict_bias(design, corner, rcode, passives, parasitics, devices=None, rban
     """
     amp, ln = design.amplifier, design.line
     nominal = stage_ma(design) * 1e-3
-    bank = rbank_ohm(design, rcode, passives) * rbank_scale
+    bank = passives.resistors.get("bank", rbank_ohm(design, rcode, passives)) * rbank_scale
     total = bank + parasitics.emitter_wiring_dc_ohm
     current = nominal
     vbe_q1 = FIRST_VBE_V
     if devices is not None:
         q2, q1, replica = devices["q2"], devices["q1"], devices["replica"]
         dynamic = 1 / q2.gm_s + q2.re_ohm * (1 + 1 / q2.beta) + q2.rb_ohm / q2.beta
-        base_drop = ln.z0_ohm * amp.stages * q2.ic_ma * 1e-3 / q2.beta
-        level = replica.vbe_v + amp.iref_ma * 1e-3 * replica_ratio(design) * bank
-        shortfall = q2.vbe_v + q2.ic_ma * 1e-3 * total + base_drop - level
+        base_drop = ln.z0_ohm * amp.stages * q2.ib_ma * 1e-3
+
+        # The replica's emitter carries IREF and the base currents of its cascode and of itself
+        emitter = amp.iref_ma * 1e-3 * (1 + 1 / replica.beta_dc) ** 2
+        moved = emitter - (replica.ic_ma + replica.ib_ma) * 1e-3
+        level = (replica.vbe_v + moved * (1 / replica.gm_s + replica.re_ohm)
+                 + emitter * replica_ratio(design) * bank)
+        shortfall = q2.vbe_v + (q2.ic_ma + q2.ib_ma) * 1e-3 * total + base_drop - level
         current = q2.ic_ma * 1e-3 - shortfall / (dynamic + total)
         vbe_q1 = q1.vbe_v
     vcas = corner.vdd - amp.vcas_drop_v
@@ -210,8 +218,19 @@ def predict_bias(design, corner, rcode, passives, parasitics, devices=None, rban
     return Bias(current * 1e3, bank, current * total, middle, collector)
 
 
-def devices_at(design, corner, header, bias, folder):
-    """The two devices of a half-stage and the replica's, which carries IREF at the stage's Vce."""
+def corner_resistors(design, rcode):
+    """Deck lines of the R bank at rcode and of the damping resistor, to be measured at the corner."""
+    gates = [("bank_gate" if rcode >> bit & 1 else "0") for bit in range(design.rbank.bits)]
+    cell = design.cell
+    bank = netlist.rbank_lines(design, "bank_copy", bottom="bottom", bulk="0")
+    bank += ["Vbank_gate bank_gate 0 {vddd}", f"Xbank bank_top 0 {' '.join(gates)} bank_copy"]
+    damping = [f"Xdamping damping_top 0 0 rppd w={netlist.microns(cell.damp_w_um)} l={netlist.microns(cell.damp_l_um)}"]
+    return {"bank": bank, "damping": damping}
+
+
+def devices_at(design, corner, header, bias, folder, rcode):
+    """The two devices of a half-stage and the replica's, which carries IREF at the stage's Vce, with the
+    R bank and the damping resistor as the corner makes them."""
     amp = design.amplifier
     vce = bias.middle_v - bias.emitter_v
     biases = {
@@ -219,19 +238,20 @@ def devices_at(design, corner, header, bias, folder):
         "q1": device.Bias(design.cell.q1_nx, bias.stage_ma, bias.collector_v - bias.middle_v, bias.middle_v),
         "replica": device.Bias(amp.replica_nx, amp.iref_ma, vce, amp.iref_ma * 1e-3 * bias.bank_ohm * replica_ratio(design)),
     }
-    return device.measure(header, biases, corner.vddd, corner.temp, folder)
+    return device.measure(header, biases, corner.vddd, corner.temp, folder,
+                          resistors=corner_resistors(design, rcode))
 
 
 def operating_point(design, corner, header, rcode, folder, netlist=None, rbank_scale=1.0):
     """Device parameters at the predicted bias: a first run at the nominal bias gives the corner's
     passives and the devices' dynamic resistance, and a second runs at the bias they predict."""
     first = predict_bias(design, corner, rcode, nominal_passives(design), NONE, rbank_scale=rbank_scale)
-    devices, passives = devices_at(design, corner, header, first, folder)
+    devices, passives = devices_at(design, corner, header, first, folder, rcode)
     parasitics = NONE
     if netlist is not None:
         parasitics = extracted.parasitics(netlist, design, passives, rcode, rbank_ohm(design, rcode, passives))
     bias = predict_bias(design, corner, rcode, passives, parasitics, devices, rbank_scale)
-    devices, passives = devices_at(design, corner, header, bias, folder)
+    devices, passives = devices_at(design, corner, header, bias, folder, rcode)
     return bias, device.Point(corner.name, passives=passives, **devices), parasitics
 
 

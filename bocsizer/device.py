@@ -7,7 +7,7 @@ import os
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from bocsizer import banks
@@ -21,7 +21,7 @@ REFERENCE_SWITCH = (4.0, 0.13)
 REFERENCE_CMIM_UM = 1.64
 SWITCH_DRAIN_V = 0.01
 
-NPN_VALUES = ("ic", "gm", "go", "gpi", "gmu", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
+NPN_VALUES = ("ic", "ib", "gm", "go", "gpi", "gmu", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
 NPN_MODEL = ("re", "rcx", "rci", "rbx", "cbeo", "cbco", "xre", "xrb", "xrc", "tnom")
 
 
@@ -55,6 +55,7 @@ class Npn:
     """Small-signal parameters of one npn13G2 at its bias, resistances at the device's temperature."""
     nx: int
     ic_ma: float
+    ib_ma: float
     vce_v: float
     vbe_v: float
     temp_c: float
@@ -80,7 +81,12 @@ class Npn:
 
     @property
     def beta(self):
+        """Small-signal current gain, gm over gpi."""
         return self.gm_s / self.gpi_s
+
+    @property
+    def beta_dc(self):
+        return self.ic_ma / self.ib_ma
 
     @property
     def rb_ohm(self):
@@ -103,6 +109,7 @@ class Passives:
     switch_on_ohm_um: float
     cmim_ff: float
     cmim_scale: float
+    resistors: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -156,8 +163,13 @@ def corner_header(corner):
     ]) + "\n"
 
 
-def point_deck(header, biases, gate_v):
-    """One deck: each npn13G2 held at its bias by an emitter current and a collector that follows the emitter."""
+def point_deck(header, biases, gate_v, resistors=None):
+    """One deck: each npn13G2 held at its bias by an emitter current and a collector that follows the emitter.
+
+    Each entry of resistors holds deck lines that place one resistive network between node NAME_top
+    and ground, whose resistance the deck measures at a small voltage.
+    """
+    resistors = resistors or {}
     lines = ["* device parameters", header.strip(), ""]
     for name, bias in biases.items():
         base = bias.emitter_v + 0.9
@@ -178,6 +190,10 @@ def point_deck(header, biases, gate_v):
         f"Xswitch drain gate 0 0 sg13_lv_nmos w={sw}u l={sl}u",
         f"Xcmim plate 0 cap_cmim w={REFERENCE_CMIM_UM}u l={REFERENCE_CMIM_UM}u",
         "Vplate plate 0 0",
+    ]
+    for name, network in resistors.items():
+        lines += [f"Vresistor_{name} {name}_top 0 {SWITCH_DRAIN_V}", *network]
+    lines += [
         "",
         ".control",
         "set num_threads=1",
@@ -200,13 +216,14 @@ def point_deck(header, biases, gate_v):
         f"let switch_ohm = -{SWITCH_DRAIN_V} / i(Vdrain)",
         "let cmim_f = @c.xcmim.c1[capacitance]",
     ]
-    lines += [f"print {name}" for name in point_names(biases)]
+    lines += [f"let {name}_ohm = -{SWITCH_DRAIN_V} / i(Vresistor_{name})" for name in resistors]
+    lines += [f"print {name}" for name in point_names(biases, resistors)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def point_names(devices):
-    names = []
+def point_names(devices, resistors=()):
+    names = [f"{name}_ohm" for name in resistors]
     for q in devices:
         names += [f"{q}_{v}" for v in NPN_VALUES + NPN_MODEL]
         names += [f"{q}_vce", f"{q}_terminal", f"{q}_rise", f"{q}_rsub", f"{q}_csub"]
@@ -237,10 +254,10 @@ def npn(values, prefix, bias, ambient_c):
     v = {name[len(prefix) + 1:]: value for name, value in values.items() if name.startswith(prefix + "_")}
     device_c = ambient_c + v["rise"]
     ratio = (device_c + ZERO_CELSIUS_K) / (v["tnom"] + ZERO_CELSIUS_K)
-    if v["gx"] <= 0 or v["gm"] <= 0 or v["gpi"] <= 0:
+    if v["gx"] <= 0 or v["gm"] <= 0 or v["gpi"] <= 0 or v["ib"] <= 0:
         raise DeviceError(f"{prefix}: the operating point is not forward active (gm {v['gm']:g} S)")
     return Npn(
-        nx=bias.nx, ic_ma=v["ic"] * 1e3, vce_v=v["vce"], vbe_v=v["terminal"], temp_c=device_c,
+        nx=bias.nx, ic_ma=v["ic"] * 1e3, ib_ma=v["ib"] * 1e3, vce_v=v["vce"], vbe_v=v["terminal"], temp_c=device_c,
         gm_s=v["gm"], go_s=v["go"], gpi_s=v["gpi"], gmu_s=v["gmu"], rbi_ohm=1 / v["gx"],
         rbx_ohm=v["rbx"] * ratio ** v["xrb"], re_ohm=v["re"] * ratio ** v["xre"],
         rci_ohm=v["rci"] * ratio ** v["xrc"], rcx_ohm=v["rcx"] * ratio ** v["xrc"],
@@ -249,15 +266,19 @@ def npn(values, prefix, bias, ambient_c):
         rsub_ohm=v["rsub"], csub_ff=v["csub"] * 1e15)
 
 
-def passives(values):
+def passives(values, resistors=()):
     w, l = REFERENCE_RPPD
     if values["rppd_ohm"] <= 0 or values["switch_ohm"] <= 0 or values["cmim_f"] <= 0:
         raise DeviceError("the reference rppd, switch or MIM reads a value that is not positive")
+    for name in resistors:
+        if values[f"{name}_ohm"] <= 0:
+            raise DeviceError(f"the {name} network reads {values[f'{name}_ohm']:g} ohm")
     cmim = values["cmim_f"] * 1e15
     return Passives(
         rppd_ohm=values["rppd_ohm"], rppd_scale=values["rppd_ohm"] / banks.rppd_ohm(w, l),
         switch_on_ohm_um=values["switch_ohm"] * REFERENCE_SWITCH[0],
-        cmim_ff=cmim, cmim_scale=cmim / banks.cmim_ff(REFERENCE_CMIM_UM, REFERENCE_CMIM_UM))
+        cmim_ff=cmim, cmim_scale=cmim / banks.cmim_ff(REFERENCE_CMIM_UM, REFERENCE_CMIM_UM),
+        resistors={name: values[f"{name}_ohm"] for name in resistors})
 
 
 def run_ngspice(deck, folder, name):
@@ -288,10 +309,11 @@ def run_ngspice(deck, folder, name):
     return result.stdout
 
 
-def measure(header, biases, gate_v, ambient_c, folder, cache=True):
+def measure(header, biases, gate_v, ambient_c, folder, cache=True, resistors=None):
     """Npn parameters of each bias and the corner's passives, cached in folder by the deck's text."""
-    deck = point_deck(header, biases, gate_v)
-    names = point_names(biases)
+    resistors = resistors or {}
+    deck = point_deck(header, biases, gate_v, resistors)
+    names = point_names(biases, resistors)
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     stored = Path(folder) / f"devices_{key}.json"
     if cache and stored.is_file():
@@ -305,5 +327,5 @@ def measure(header, biases, gate_v, ambient_c, folder, cache=True):
         stored.parent.mkdir(parents=True, exist_ok=True)
         stored.write_text(json.dumps(values, indent=1) + "\n")
     devices = {name: npn(values, name, bias, ambient_c) for name, bias in biases.items()}
-    return devices, passives(values)
+    return devices, passives(values, resistors)
 

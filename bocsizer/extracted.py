@@ -42,6 +42,11 @@ class Parasitics:
     capacitances: tuple = ()
     emitter_wiring_dc_ohm: float = 0.0
     emitter_wiring_ac_ohm: float = 0.0
+    plates: tuple = ()
+
+    def plate_ff(self, unit):
+        """Capacitance from one C bank unit's bottom plate to ground, averaged over the two sides."""
+        return sum(ff for index, ff in self.plates if index == unit)
 
     def total_ff(self, node):
         """Capacitance at one half-circuit node to every other node, as the differential half sees it."""
@@ -162,6 +167,26 @@ def capacitances(cell):
     return tuple((u, v, anti, ff) for (u, v, anti), ff in sorted(totals.items(), key=str))
 
 
+def plate_capacitances(cell):
+    """Wiring capacitance of each C bank unit's bottom plate, to every net but its own emitter, at half weight.
+
+    The bottom plates are the nets xcbp_cbK and xcbn_cbK of the drawn banks. Their capacitance to the
+    emitter sits on the emitter already; the rest, to ground, the gates and the next plates, is taken to ground.
+    """
+    totals = {}
+    for a, b, farads in cell.capacitors:
+        for near, far in ((a, b), (b, a)):
+            match = re.fullmatch(r"xcb([pn])_cb(\d+)", group(near))
+            if match is None:
+                continue
+            side = 0 if match.group(1) == "p" else 1
+            if group(far) == HALF_NODES["emitter"][side]:
+                continue
+            unit = int(match.group(2))
+            totals[unit] = totals.get(unit, 0.0) + farads * 1e15 / 2
+    return tuple(sorted(totals.items()))
+
+
 def emitter_resistance(cell, design, passives, rcode):
     """Resistance from each Q2 emitter to the gnd port, through the drawn R bank and its wiring.
 
@@ -225,4 +250,4 @@ def parasitics(path, design, passives, rcode, bank_ohm):
     """Parasitics of the extracted cell at one code, with bank_ohm the schematic R bank at the corner."""
     cell = read_cell(path)
     common, differential = emitter_resistance(cell, design, passives, rcode)
-    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm)
+    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm, plate_capacitances(cell))

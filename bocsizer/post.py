@@ -181,12 +181,16 @@ def ac_figures(point_rows, sweep_rows, record):
     if corner is None:
         raise BenchError(f"the response stays within 3 dB of its midband value up to {hertz[-1] / 1e9:g} GHz")
 
+    # Read the peaking below the 3-dB frequency
+    highest = max(r["response"] for r in sweep_rows if r["hz"] <= corner)
+
     mean = sum(currents) / len(currents)
     return [
         ("applied_ccode", whole(row["ccode"], "ccode")),
         ("applied_rcode", whole(row["rcode"], "rcode")),
         ("gain_db", 20 * math.log10(midband)),
         ("bw_ghz", corner / 1e9),
+        ("peaking_db", 20 * math.log10(highest / midband)),
         ("power_w", row["power_w"]),
         ("stage_ma", mean),
         ("stage_min_ma", min(currents)),

@@ -11,18 +11,13 @@ EXTREME_CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
 DEFAULT_CODE = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
 MARGIN_DB = 1.5
 
-# A proposal may peak as much as the record does, and at least this much, so that the search
-# cannot buy bandwidth with ringing
-PEAKING_FLOOR_DB = 1.0
-
 # Frequencies of the stage figures: the midband point and one near the lines' working band
 MIDBAND_HZ = 2e9
 STAGE_HZ = 50e9
 
-# Proposal grid: stage counts around the record's, IREF steps and line inductances
-STAGE_STEPS = (-1, 0, 1)
-IREF_STEPS = (0.8, 0.9, 1.0, 1.1, 1.2)
-LINE_PH = (50.0, 55.0, 60.0, 62.5, 65.0, 70.0, 75.0, 80.0, 85.0, 90.0)
+# IREF scales that the proposal tries, nearest the record's first, and the most stages it tries
+IREF_STEPS = (1.0, 0.9, 1.1, 0.8, 1.2, 0.7, 1.3)
+STAGES_MAX = 12
 RBANK_SCALES = (0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25)
 SEARCH_PER_DECADE = 25
 
@@ -128,10 +123,18 @@ def stage_capacitances(record, point, ccode, bank_ohm, parasitics, hz=STAGE_HZ):
     return y[0, 0].imag / w * 1e15, y[1, 1].imag / w * 1e15, y[0, 0].real * 1e3
 
 
-def padding_for(record, point, bank_ohm, parasitics):
-    """Collector padding that gives the collector tap the base tap's capacitance, so both lines match."""
-    cin, cout, _ = stage_capacitances(record, point, banks.DEFAULT_CCODE, bank_ohm, parasitics)
-    return max(0.0, record.line.base_c_ff + cin - record.line.collector_c_ff - cout)
+def matched_line(record, corner, header, folder, netlist):
+    """Section inductance that makes the loaded base line z0 (3.1-2), the collector padding that gives
+    the collector line the same tap capacitance and so the same delay, and the effective gm, all at
+    the default code."""
+    ln = record.line
+    bias, point, parasitics = amplifier.operating_point(record, corner, header, banks.DEFAULT_RCODE,
+                                                        Path(folder) / corner.name, netlist)
+    cin, cout, _ = stage_capacitances(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics)
+    y = amplifier.stage_two_port(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics, [MIDBAND_HZ])[0]
+    base_c = ln.base_c_ff + cin
+    padding = max(0.0, base_c - ln.collector_c_ff - cout)
+    return round(line.matched_inductance_ph(ln.z0_ohm, base_c), 1), round(padding, 1), abs(y[1, 0])
 
 
 def candidate(record, stages, iref_ma, line_ph, padding_ff):
@@ -139,44 +142,52 @@ def candidate(record, stages, iref_ma, line_ph, padding_ff):
     return design.changed(record, "line", base_l_ph=line_ph, collector_l_ph=line_ph, padding_ff=padding_ff)
 
 
-def choose(outcomes, rows, peaking_db):
-    """The widest worst-case bandwidth among candidates that keep the gain margin and peak no more than
-    peaking_db; of those within 1 GHz of it, the one of least power."""
+def meets(result, rows):
+    """Whether a candidate keeps the gain margin and the bandwidth row at every corner and code."""
+    return result.gain_db >= rows.gain_min_db + MARGIN_DB and result.bw_ghz >= rows.bandwidth_min_ghz
+
+
+def least_stages(gain_of, floor_db, first, last=STAGES_MAX):
+    """The least stage count from first up whose gain reaches floor_db, with every count tried."""
+    tried = []
+    for stages in range(max(1, first), last + 1):
+        gain = gain_of(stages)
+        tried.append((stages, gain))
+        if gain >= floor_db:
+            return stages, tried
+    raise SizingError(f"no stage count from {first} to {last} reaches {floor_db:g} dB")
+
+
+def propose(record, corners, headers, folder, netlist, rows, progress=print):
+    """Matched lines, the least stage count that keeps the gain margin, and IREF nearest the record's
+    that also keeps the bandwidth row, all at the worst corner and code."""
+    typical = next((c for c in corners if c.name == "tt"), corners[0])
     floor = rows.gain_min_db + MARGIN_DB
-    keeping = [o for o in outcomes if o.gain_db >= floor and o.peaking_db <= peaking_db]
-    if not keeping:
-        raise SizingError(f"no candidate keeps {floor:g} dB of gain with at most {peaking_db:.2f} dB of peaking")
-    widest = max(o.bw_ghz for o in keeping)
-    close = [o for o in keeping if o.bw_ghz >= widest - 1.0]
-    return least(close, lambda o: o.power_w)
-
-
-def propose(record, corners, headers, folder, netlist, rows, peaking_db, progress=print):
-    """Search stage count, IREF and line inductance for the widest worst-case bandwidth."""
     hz = search_hz()
-    outcomes = []
-    for step in STAGE_STEPS:
-        stages = record.amplifier.stages + step
-        if stages < 1:
-            continue
-        for scale in IREF_STEPS:
-            iref = round(record.amplifier.iref_ma * scale, 4)
-            trial = candidate(record, stages, iref, record.line.base_l_ph, record.line.padding_ff)
+    results = {}
+    for scale in IREF_STEPS:
+        iref = round(record.amplifier.iref_ma * scale, 4)
+        at_bias = candidate(record, record.amplifier.stages, iref, record.line.base_l_ph, record.line.padding_ff)
+        inductance, padding, gm = matched_line(at_bias, typical, headers[typical.name], folder, netlist)
 
-            # Match the padding to this bias at tt and the default code
-            typical = corners[0]
-            bias, point, parasitics = amplifier.operating_point(
-                trial, typical, headers[typical.name], banks.DEFAULT_RCODE, Path(folder) / typical.name, netlist)
-            padding = round(padding_for(trial, point, bias.bank_ohm, parasitics), 1)
-            for inductance in LINE_PH:
-                trial = candidate(record, stages, iref, inductance, padding)
-                result = outcome(trial, corners, evaluate(trial, corners, headers, folder, netlist, hz=hz))
-                outcomes.append(result)
-            tried = [o for o in outcomes if o.stages == stages and o.iref_ma == iref]
-            best = max((o for o in tried if o.peaking_db <= peaking_db), key=lambda o: o.bw_ghz, default=tried[0])
-            progress(f"size: {stages} stages, IREF {iref:g} mA: widest {best.bw_ghz:.1f} GHz at {best.line_ph:g} pH, "
-                     f"gain {best.gain_db:.2f} dB, peaking {best.peaking_db:.2f} dB")
-    return choose(outcomes, rows, peaking_db), outcomes
+        def gain_of(stages):
+            trial = candidate(record, stages, iref, inductance, padding)
+            result = outcome(trial, corners, evaluate(trial, corners, headers, folder, netlist, hz=hz))
+            results[(iref, stages)] = result
+            progress(f"size: IREF {iref:g} mA, {inductance:g} pH, {padding:g} fF, {stages} stages: "
+                     f"gain {result.gain_db:.2f} dB, bandwidth {result.bw_ghz:.1f} GHz, "
+                     f"peaking {result.peaking_db:.2f} dB")
+            return result.gain_db
+
+        # Start one below the lossless count of 3.1-1 at the default code's effective gm
+        first = amplifier.stages_for(rows.gain_min_db, MARGIN_DB, gm, record.line.z0_ohm) - 1
+        try:
+            stages, _ = least_stages(gain_of, floor, first)
+        except SizingError:
+            continue
+        if meets(results[(iref, stages)], rows):
+            return results[(iref, stages)]
+    raise SizingError("no IREF from 0.7 to 1.3 times the record's keeps both rows with matched lines")
 
 
 def rbank_span(record, corners, headers, folder, netlist, rows):
@@ -258,10 +269,12 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
     if not search:
         return "\n".join(lines)
 
-    progress("size: searching stage count, IREF and line inductance")
-    chosen, _ = propose(record, corners, headers, folder, netlist, rows,
-                        max(PEAKING_FLOOR_DB, current.peaking_db), progress)
-    proposed = candidate(record, chosen.stages, chosen.iref_ma, chosen.line_ph, chosen.padding_ff)
+    progress("size: matching the lines and counting stages")
+    searched = propose(record, corners, headers, folder, netlist, rows, progress)
+    proposed = candidate(record, searched.stages, searched.iref_ma, searched.line_ph, searched.padding_ff)
+
+    # Predict the proposal on the record's own sweep, so that both columns compare
+    chosen = outcome(proposed, corners, evaluate(proposed, corners, headers, folder, netlist))
     progress("size: searching the R bank span")
     scales = rbank_span(proposed, corners, headers, folder, netlist, rows)
     low, high = record.rbank.span_ohm
@@ -280,9 +293,8 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
         ("greatest peaking", f"{current.peaking_db:.2f} dB", f"{chosen.peaking_db:.2f} dB"),
         ("power", f"{current.power_w:.3f} W", f"{chosen.power_w:.3f} W"),
     ]
-    bound = max(PEAKING_FLOOR_DB, current.peaking_db)
-    lines += ["", f"proposal (gain at least {rows.gain_min_db + MARGIN_DB:g} dB and peaking at most {bound:.2f} dB "
-                  f"everywhere, widest worst bandwidth):",
+    lines += ["", f"proposal (lines matched at tt and the default code, the least stages for "
+                  f"{rows.gain_min_db + MARGIN_DB:g} dB everywhere, and bandwidth at least {rows.bandwidth_min_ghz:g} GHz):",
               f"  {'':20s} {'record':32s} proposed"]
     lines += [f"  {name:20s} {now:32s} {new}" for name, now, new in rows_text]
     return "\n".join(lines)

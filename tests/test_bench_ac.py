@@ -199,6 +199,6 @@ def test_tool_predicts_the_schematic_bench(real_design, tmp_path, ngspice):
     print(f"gain {predicted.gain_db:.3f} dB against {figures['gain_db']:.3f} dB, "
           f"bandwidth {predicted.bw_ghz:.2f} GHz against {figures['bw_ghz']:.2f} GHz, "
           f"stage {predicted.bias.stage_ma:.3f} mA against {figures['stage_ma']:.3f} mA")
-    assert predicted.gain_db == pytest.approx(figures["gain_db"], abs=0.3)
+    assert predicted.gain_db == pytest.approx(figures["gain_db"], abs=0.1)
     assert predicted.bw_ghz == pytest.approx(figures["bw_ghz"], rel=0.05)
-    assert predicted.bias.stage_ma == pytest.approx(figures["stage_ma"], rel=0.02)
+    assert predicted.bias.stage_ma == pytest.approx(figures["stage_ma"], rel=0.01)

@@ -218,3 +218,8 @@ def test_hybrid_pi_against_ngspice(tmp_path):
     for k, (hz, y11, y21) in enumerate(rows):
         compare("y11", hz, y11, y[k, 0, 0])
         compare("y21", hz, y21, y[k, 1, 0])
+
+
+def test_npn_without_base_current_fails():
+    with pytest.raises(device.DeviceError, match="not forward active"):
+        device.npn(printed_values(ib=0.0), "q2", BIAS, 27.0)

@@ -119,3 +119,17 @@ def test_emitters_without_ground_return_fail(real_design):
     print(f"without the return: {cell.resistors}")
     with pytest.raises(extracted.ExtractedError, match="net gnd has no resistive path"):
         extracted.emitter_resistance(cell, real_design, PASSIVES, 0)
+
+
+# C bank plates
+
+def test_plate_capacitances_by_hand():
+    cell = extracted.read_cell(CASES / "extracted_plates.spice")
+    plates = dict(extracted.plate_capacitances(cell))
+    print(plates)
+
+    # Unit 3: 2.0 and 1.0 fF to ground and 0.4 fF to unit 4, at half weight; its 0.5 fF to its own emitter is left out
+    # Unit 4: the other end of the 0.4 fF. Unit 15: 0.2 fF to its gate; 0.3 fF to its own emitter is left out
+    assert plates == pytest.approx({3: 1.7, 4: 0.2, 15: 0.1})
+    parasitics = extracted.Parasitics(plates=tuple(plates.items()))
+    assert parasitics.plate_ff(3) == pytest.approx(1.7) and parasitics.plate_ff(7) == 0

@@ -44,3 +44,32 @@ def test_empty_section_fails(l_ph, c_ff):
         line.impedance_ohm(l_ph, c_ff)
     with pytest.raises(ValueError):
         line.delay_ps(l_ph, c_ff)
+
+
+# Terminations
+
+def test_matched_capacitance_by_hand():
+    # 3.1-2 solved for C: 62.5 pH / (50 ohm)^2 = 25 fF
+    assert line.matched_capacitance_ff(50.0, 62.5) == pytest.approx(25.0)
+    assert line.impedance_ohm(62.5, line.matched_capacitance_ff(50.0, 62.5)) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("load_ohm, gamma", [(30.0, -0.25), (75.0, 0.2), (50.0, 0.0)])
+def test_reflection_by_hand(load_ohm, gamma):
+    # 3.1-4: (ZL - Z0) / (ZL + Z0); a load below the line reflects with a negative sign
+    assert line.reflection(load_ohm, 50.0) == pytest.approx(gamma)
+
+
+def test_return_loss_is_not_squared():
+    # 3.1-5 as corrected: -20 log10 0.25 = 12.04 dB; the squared form would give 24.08 dB
+    assert line.return_loss_db(30.0, 50.0) == pytest.approx(12.0412, abs=1e-4)
+    assert line.return_loss_db(75.0, 50.0) == pytest.approx(13.9794, abs=1e-4)
+    assert line.return_loss_db(50.0, 50.0) == float("inf")
+
+
+@pytest.mark.parametrize("load_ohm, z0_ohm", [(30.0, 0.0), (-1.0, 50.0)])
+def test_bad_termination_fails(load_ohm, z0_ohm):
+    with pytest.raises(ValueError):
+        line.return_loss_db(load_ohm, z0_ohm)
+    with pytest.raises(ValueError):
+        line.matched_capacitance_ff(z0_ohm, 0.0)

@@ -92,7 +92,7 @@ def test_stage_figures_in_both_orders(real_design, first, last):
 
 
 def test_peaking_reads_the_first_fall_above_midband(real_design):
-    # Rise 2 dB near 40 GHz, then fall with two poles at 80 GHz
+    # A bump of 2 dB at 40 GHz on two poles at 80 GHz
     def peaked(hz):
         bump = 1 + 0.26 * math.exp(-((math.log(hz / 40e9)) ** 2) / 0.3)
         return GAIN * bump / (1 + (hz / 80e9) ** 2)
@@ -100,6 +100,26 @@ def test_peaking_reads_the_first_fall_above_midband(real_design):
     values = figures(real_design, rows=sweep(peaked))
     print(values)
     assert 60 < values["bw_ghz"] < 120
+
+    # The bump's top against its 2 GHz value, read off the same function
+    top = max(peaked(row["hz"]) for row in sweep(peaked) if row["hz"] <= values["bw_ghz"] * 1e9)
+    assert values["peaking_db"] == pytest.approx(20 * math.log10(top / peaked(bench.MIDBAND_HZ)))
+    assert 0.3 < values["peaking_db"] < 0.6
+
+
+def test_a_falling_response_has_no_peaking(real_design):
+    assert figures(real_design)["peaking_db"] == 0.0
+
+
+def test_peaking_past_the_corner_is_not_counted(real_design):
+    # Fall through 3 dB at 30 GHz, then rise 6 dB above midband at 150 GHz
+    def late(hz):
+        return GAIN * (1 / math.sqrt(1 + (hz / 30e9) ** 2) + 2 * math.exp(-((math.log(hz / 150e9)) ** 2) / 0.01))
+
+    values = figures(real_design, rows=sweep(late))
+    print(values)
+    assert values["bw_ghz"] < 40
+    assert values["peaking_db"] == 0.0
 
 
 # The 3-dB level, just inside and just past

@@ -106,33 +106,35 @@ def test_peaking_against_hand():
     assert sizing.peaking_db(flat) == 0.0
 
 
-# Proposal choice
+# Proposal
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_choice_takes_the_widest_that_keeps_the_margin(order):
-    outcomes = [outcome(11.49, 120.0), outcome(11.5, 100.0), outcome(12.0, 90.0)][::order]
-    chosen = sizing.choose(outcomes, ROWS, 1.0)
-    print(chosen)
-    assert chosen.bw_ghz == 100.0
+@pytest.mark.parametrize("gain_db, bw_ghz, expected", [
+    (11.5, 60.0, True), (11.49, 60.0, False), (11.5, 59.99, False), (14.0, 200.0, True)])
+def test_a_candidate_meets_the_margin_and_the_bandwidth_row(gain_db, bw_ghz, expected):
+    assert sizing.meets(outcome(gain_db, bw_ghz), ROWS) is expected
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_choice_refuses_peaking_past_its_bound(order):
-    outcomes = [outcome(12.0, 120.0, peaking_db=1.01), outcome(12.0, 100.0, peaking_db=1.0)][::order]
-    assert sizing.choose(outcomes, ROWS, 1.0).bw_ghz == 100.0
+GAINS = {1: 3.0, 2: 7.0, 3: 11.49, 4: 11.5, 5: 12.5}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_choice_takes_less_power_among_close_bandwidths(order):
-    outcomes = [outcome(12.0, 100.0, power_w=0.30), outcome(12.0, 99.5, power_w=0.25),
-                outcome(12.0, 98.9, power_w=0.20)][::order]
-    chosen = sizing.choose(outcomes, ROWS, 1.0)
-    assert (chosen.bw_ghz, chosen.power_w) == (99.5, 0.25)
+@pytest.mark.parametrize("first", [0, 1, 3, 4])
+def test_least_stage_count_just_past_the_floor(first):
+    stages, tried = sizing.least_stages(GAINS.get, 11.5, first, last=5)
+    print(tried)
+    assert stages == 4
+    assert tried[-1] == (4, 11.5) and tried[0][0] == max(1, first)
 
 
-def test_choice_fails_when_nothing_keeps_the_margin():
-    with pytest.raises(sizing.SizingError, match="11.5 dB"):
-        sizing.choose([outcome(11.4, 120.0)], ROWS, 1.0)
+def test_least_stage_count_takes_the_first_that_reaches(capsys):
+    # A count above the first that reaches the floor is not tried once a lower one reaches it
+    gains = {2: 12.0, 3: 11.0, 4: 13.0}
+    assert sizing.least_stages(gains.get, 11.5, 2, last=4)[0] == 2
+    assert sizing.least_stages(gains.get, 11.5, 3, last=4)[0] == 4
+
+
+def test_no_stage_count_reaching_the_floor_fails():
+    with pytest.raises(sizing.SizingError, match="no stage count from 1 to 5"):
+        sizing.least_stages(GAINS.get, 13.0, 1, last=5)
 
 
 def test_stage_count_for_a_target():
@@ -254,3 +256,8 @@ def test_report_at_one_corner(record_path, tmp_path, capsys):
     assert gains[(0, 31)] > gains[(0, 0)] + 0.5
     assert "3.1-1 at the least effective gm" in text
     assert "proposal" not in text
+
+
+def test_size_refuses_a_garbled_record(tmp_path, cases, capsys):
+    assert cli.main(["size", str(cases / "garbled.toml"), "--work", str(tmp_path)]) == 2
+    assert "error:" in capsys.readouterr().err

@@ -129,6 +129,7 @@ The bench starts the XSPICE chain at the code under test with `sle` high, runs o
 |---|---|
 | `gain_db` | magnitude of Sdd21 at 2 GHz, the sweep's first point |
 | `bw_ghz` | first frequency above 2 GHz where Sdd21 is 3 dB below its 2 GHz value, interpolated in dB over log frequency |
+| `peaking_db` | highest Sdd21 below the 3-dB frequency over its 2 GHz value |
 | `power_w` | power from VCC, VCAS (counted at VCC) and VDDD, load terminations included |
 | `stage_ma`, `stage_min_ma`, `stage_max_ma` | mean, least and greatest half-stage collector current |
 | `stage_over_iref` | mean half-stage current over IREF |
@@ -137,20 +138,22 @@ The bench starts the XSPICE chain at the code under test with `sle` high, runs o
 
 The run `signoff sim signoff/twdriver.toml ac agreement -j 6` on the extracted cells gave these figures with the 70 pH lines.
 
-| Corner | ccode, rcode | Gain | Bandwidth | Power | Stage current | Q1 Vce |
-|---|---|---|---|---|---|---|
-| tt | 0, 0 | 13.34 dB | 150.6 GHz | 0.249 W | 5.49 mA | 1.40 V |
-| tt | 0, 31 | 14.59 dB | 131.5 GHz | 0.249 W | 5.50 mA | 1.40 V |
-| tt | 31, 0 | 13.34 dB | 146.9 GHz | 0.249 W | 5.49 mA | 1.40 V |
-| tt | 31, 31 | 14.59 dB | 130.1 GHz | 0.249 W | 5.50 mA | 1.40 V |
-| slow_hot | 0, 0 | 12.04 dB | 106.9 GHz | 0.233 W | 5.39 mA | 1.38 V |
-| slow_hot | 0, 31 | 13.12 dB | 91.5 GHz | 0.232 W | 5.38 mA | 1.38 V |
-| slow_hot | 31, 0 | 12.05 dB | 105.9 GHz | 0.233 W | 5.39 mA | 1.38 V |
-| slow_hot | 31, 31 | 13.12 dB | 93.0 GHz | 0.232 W | 5.38 mA | 1.38 V |
-| fast_cold | 0, 0 | 14.61 dB | 194.9 GHz | 0.262 W | 5.52 mA | 1.43 V |
-| fast_cold | 0, 31 | 16.02 dB | 192.9 GHz | 0.263 W | 5.53 mA | 1.43 V |
-| fast_cold | 31, 0 | 14.61 dB | 193.2 GHz | 0.262 W | 5.52 mA | 1.43 V |
-| fast_cold | 31, 31 | 16.02 dB | 190.7 GHz | 0.263 W | 5.53 mA | 1.43 V |
+| Corner | ccode, rcode | Gain | Bandwidth | Peaking | Power | Stage current | Q1 Vce |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 0 | 13.34 dB | 150.6 GHz | 1.43 dB | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 0, 31 | 14.59 dB | 131.5 GHz | 0.00 dB | 0.249 W | 5.50 mA | 1.40 V |
+| tt | 31, 0 | 13.34 dB | 146.9 GHz | 1.89 dB | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 31, 31 | 14.59 dB | 130.1 GHz | 0.25 dB | 0.249 W | 5.50 mA | 1.40 V |
+| slow_hot | 0, 0 | 12.04 dB | 106.9 GHz | 0.30 dB | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 0, 31 | 13.12 dB | 91.5 GHz | 0.00 dB | 0.232 W | 5.38 mA | 1.38 V |
+| slow_hot | 31, 0 | 12.05 dB | 105.9 GHz | 0.67 dB | 0.233 W | 5.39 mA | 1.38 V |
+| slow_hot | 31, 31 | 13.12 dB | 93.0 GHz | 0.00 dB | 0.232 W | 5.38 mA | 1.38 V |
+| fast_cold | 0, 0 | 14.61 dB | 194.9 GHz | 3.18 dB | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 0, 31 | 16.02 dB | 192.9 GHz | 1.23 dB | 0.263 W | 5.53 mA | 1.43 V |
+| fast_cold | 31, 0 | 14.61 dB | 193.2 GHz | 3.51 dB | 0.262 W | 5.52 mA | 1.43 V |
+| fast_cold | 31, 31 | 16.02 dB | 190.7 GHz | 1.62 dB | 0.263 W | 5.53 mA | 1.43 V |
+
+The greatest peaking, 3.51 dB at fast_cold, lies near 115 GHz, above the bandwidth row and below the lines' 227 GHz cutoff. With the earlier 62.5 pH lines it was 2.90 dB there.
 
 The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted cell adds about 0.9 ohm of emitter wiring and 1.6 ohm of ground return to each R bank, and the replica's copies of the R bank are schematic resistors without that wiring.
 
@@ -163,13 +166,15 @@ The tool predicts the amplifier's response without a circuit simulator. It reads
 | `bocsizer/line.py` | line impedance and cutoff (Equations 3.1-2 and 3.1-3), delay a section, padding for equal delay, reflection and return loss of a termination (3.1-4 and the corrected 3.1-5) |
 | `bocsizer/stage.py` | input capacitance and conductance of the plain and the degenerated stage (3.1-6 to 3.1-9, corrected), effective gm with its pole (3.1-10 and 3.1-11), the RC-degenerated gm (3.1-12), and the nodal networks |
 | `bocsizer/device.py` | npn13G2 parameters and the corner's rppd, switch and MIM values from one ngspice operating point, cached by the deck's text |
-| `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit, and the resistance from each Q2 emitter to ground through the drawn R bank |
+| `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit and at the C bank's bottom plates, and the resistance from each Q2 emitter to ground through the drawn R bank |
 | `bocsizer/amplifier.py` | the stage bias from the replica, the half-stage two-port, the amplifier's response, midband gain and 3-dB bandwidth |
 | `bocsizer/sizing.py` | the report at every corner and extreme code, and the proposal |
 
-The stage current follows from the replica. The Q2 base sits at the replica's Vbe plus IREF through four R bank copies, and the stage current moves from four times IREF by what the emitter wiring and the base line's drop take, over the stage's dynamic resistance. The replica device runs beside the stage's devices at the same Vce.
+The stage current follows from the replica. The Q2 base sits at the replica's Vbe plus its emitter current through four R bank copies, and the stage current moves from four times IREF by what the emitter wiring and the base currents' drop along the base line take, over the stage's dynamic resistance. The replica device runs beside the stage's devices at the same Vce, and the same run measures the R bank at the code under test and the damping resistor, as the schematic draws them, at the corner.
 
-Run `bocsizer size design/twdriver.toml` from the project's root to print, at each corner and extreme code, the device parameters, the degeneration and its zero, the effective gm, the stage's input capacitance and conductance, the line impedance and cutoff, and the predicted gain and bandwidth. Each stage figure is printed beside the thesis equation's value for comparison. The report ends with a proposal beside the record's values. The proposal has the widest worst-case bandwidth over stage counts around the record's, IREF from 0.8 to 1.2 times the record's and line inductances from 50 pH to 90 pH. It must keep 1.5 dB of gain margin everywhere and may peak no more than the record does. The report also gives the R bank scales that keep both rows. The command never rewrites the record. With `--netlist build/extracted/twd_cell.spice`, after `signoff extract signoff/twdriver.toml twd_cell`, the tool adds the extracted cell's parasitics. The whole report with the search and the extracted netlist took 66 s on this machine.
+Run `bocsizer size design/twdriver.toml` from the project's root to print, at each corner and extreme code, the device parameters, the degeneration and its zero, the effective gm, the stage's input capacitance and conductance, the line impedance and cutoff, and the predicted gain, bandwidth and peaking. Each stage figure is printed beside the thesis equation's value for comparison. With `--netlist build/extracted/twd_cell.spice`, after `signoff extract signoff/twdriver.toml twd_cell`, the tool adds the extracted cell's parasitics.
+
+The report ends with a proposal beside the record's values, which the command never writes back. The proposal sizes as the thesis does. It matches both lines to 50 ohm with the stage's input capacitance at tt and the default code (3.1-2), pads the collector taps to the base taps' capacitance so that both lines have one delay, and takes the least stage count whose gain keeps 1.5 dB of margin at every corner and extreme code. IREF stays at the record's value unless a row is missed, and then the nearest of 0.7 to 1.3 times it that meets both the margin and the bandwidth row is taken. The report also gives the R bank scales from 0.8 to 1.25 that keep both rows, as a usable span. The whole report with the extracted netlist took 52 s on this machine, its device runs included.
 
 `bocsizer size --thesis` reproduces the worked sizing of the thesis, and `tests/cases/thesis.toml` holds each number as a test case.
 
@@ -185,15 +190,32 @@ The thesis gives no bias for Q2, so the example takes the plan's 6 mA at a Vce o
 
 The bench `agreement` runs the tool as a signoff command on the extracted `twd_cell` at each corner, with `ccode` and `rcode` at 16. It predicts gain and bandwidth with the extracted parasitics, simulates the ac bench on the same netlist, and prints both with `gain_error_db` and `bw_error_pct` as magnitudes. The run named above gave these figures.
 
-| Corner | Gain, tool | Gain, ngspice | Error | Bandwidth, tool | Bandwidth, ngspice | Error |
-|---|---|---|---|---|---|---|
-| tt | 13.93 dB | 14.06 dB | 0.12 dB | 147.3 GHz | 139.8 GHz | 5.4 % |
-| slow_hot | 12.45 dB | 12.66 dB | 0.22 dB | 102.3 GHz | 99.7 GHz | 2.6 % |
-| fast_cold | 15.39 dB | 15.43 dB | 0.03 dB | 195.9 GHz | 192.7 GHz | 1.7 % |
+| Corner | Gain, tool | Gain, ngspice | Error | Bandwidth, tool | Bandwidth, ngspice | Error | Stage current, tool | Stage current, ngspice |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.95 dB | 14.06 dB | 0.11 dB | 149.1 GHz | 139.8 GHz | 6.7 % | 5.49 mA | 5.50 mA |
+| slow_hot | 12.57 dB | 12.66 dB | 0.10 dB | 102.4 GHz | 99.7 GHz | 2.7 % | 5.38 mA | 5.39 mA |
+| fast_cold | 15.30 dB | 15.43 dB | 0.13 dB | 196.5 GHz | 192.7 GHz | 2.0 % | 5.52 mA | 5.53 mA |
 
-The tool placed the lines. With the earlier 62.5 pH sections it predicted a worst bandwidth of 84.9 GHz at slow_hot with `ccode` 0 and `rcode` 31, where signoff measured 84.4 GHz. Its search chose 70 pH, with 16.2 fF of padding, six stages and the same IREF, for a predicted 92.8 GHz at the same gain. Signoff then measured 91.5 GHz there, and the worst gain stayed at 12.04 dB.
+The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31, where the tool predicts 85.8 GHz. With the extracted cell the tool reads 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF, for a predicted 93.4 GHz at the same gain. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool's greatest peaking is 4.90 dB at fast_cold with both codes at 0, where ngspice gives 3.18 dB, and it reads 0.80 dB at tt with both codes at 0, where ngspice gives 1.43 dB, so its peaking is a guide only. At fast_cold with both codes at 0 the report also shows a negative input conductance of the stage at 50 GHz, -0.19 mS, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it.
 
-`make bench` extracts the unit cell and times the tool against ngspice's AC analysis of the same amplifier at the twelve corner and code points, one thread each, after the tool's device runs are cached.
+`make bench` extracts the unit cell and times the tool against ngspice's AC analysis of the same amplifier at the twelve corner and code points, one thread each, after the tool's device runs are cached. One run of it on this machine, with other runs sharing the cores, printed these figures, with the tool 837 times faster than ngspice (0.72 s against 600 s in all).
+
+| Corner | ccode, rcode | Gain, tool | Gain, ngspice | Bandwidth, tool | Bandwidth, ngspice | Tool | ngspice |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 0 | 13.20 dB | 13.33 dB | 160.8 GHz | 150.6 GHz | 0.059 s | 9.0 s |
+| tt | 0, 31 | 14.50 dB | 14.59 dB | 139.6 GHz | 131.5 GHz | 0.060 s | 8.6 s |
+| tt | 31, 0 | 13.20 dB | 13.34 dB | 155.2 GHz | 146.9 GHz | 0.051 s | 8.7 s |
+| tt | 31, 31 | 14.50 dB | 14.59 dB | 133.0 GHz | 130.1 GHz | 0.073 s | 7.9 s |
+| slow_hot | 0, 0 | 11.92 dB | 12.04 dB | 113.6 GHz | 106.9 GHz | 0.085 s | 77.6 s |
+| slow_hot | 0, 31 | 13.04 dB | 13.12 dB | 94.2 GHz | 91.5 GHz | 0.088 s | 68.6 s |
+| slow_hot | 31, 0 | 11.92 dB | 12.05 dB | 109.6 GHz | 105.9 GHz | 0.083 s | 66.0 s |
+| slow_hot | 31, 31 | 13.04 dB | 13.12 dB | 93.4 GHz | 93.0 GHz | 0.064 s | 69.6 s |
+| fast_cold | 0, 0 | 14.45 dB | 14.61 dB | 199.2 GHz | 194.9 GHz | 0.056 s | 88.0 s |
+| fast_cold | 0, 31 | 15.92 dB | 16.02 dB | 195.6 GHz | 192.9 GHz | 0.035 s | 70.9 s |
+| fast_cold | 31, 0 | 14.45 dB | 14.61 dB | 198.0 GHz | 193.2 GHz | 0.032 s | 58.6 s |
+| fast_cold | 31, 31 | 15.92 dB | 16.02 dB | 193.0 GHz | 190.7 GHz | 0.032 s | 66.8 s |
+
+The tool reads gain up to 0.16 dB low and bandwidth up to 7 % high, most at tt and at `rcode` 0.
 
 ## Commands
 
