@@ -49,7 +49,7 @@ Findings of the design review
      - The gain margin at slow_hot was 0.6 dB with five stages and the R bank near 20 ohm, and each ohm of emitter wiring costs about 0.25 dB.
      - medium
      - Six stages to start, the tool keeps 1.5 dB of margin, the R bank spans 12 ohm to 16 ohm, and the stage cells are extracted with ``parasitics = "rc"``.
-     - The span is in the design record and is checked to 1 % at ``rcode`` 0 and 31 when the record loads. ``twd_cell`` is extracted with ``parasitics = "rc"``, and the gain row on that netlist is met at every corner and extreme code, least 12.04 dB at slow_hot with ``rcode`` 0. That is 2.04 dB of margin with six stages, where five would leave about 0.5 dB, and the design record states the choice. The sizing tool reads the emitter wiring from the extracted netlist, 2.4 ohm to each emitter with both sides conducting and 2.0 ohm in differential mode, and the agreement bench holds its gain within 0.22 dB of ngspice at every corner.
+     - The span is in the design record and is checked to 1 % at ``rcode`` 0 and 31 when the record loads. ``twd_cell`` is extracted with ``parasitics = "rc"``, and the gain row on that netlist is met at every corner and extreme code, least 12.04 dB at slow_hot with ``rcode`` 0. That is 2.04 dB of margin with six stages, where five would leave about 0.5 dB, and the design record states the choice. The sizing tool reads the emitter wiring from the extracted netlist, 2.4 ohm to each emitter with both sides conducting and 2.0 ohm in differential mode, and the agreement bench holds its gain within 0.13 dB of ngspice at every corner.
    * - DR-8
      - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
      - low

@@ -4,6 +4,7 @@ import math
 import re
 
 import pytest
+from conftest import ROOT
 
 from bocsizer import amplifier, bench, control, device, netlist, post
 
@@ -194,7 +195,7 @@ def test_tool_predicts_the_schematic_bench(real_design, tmp_path, ngspice):
     figures = dict(post.ac_figures(point_rows, sweep_rows, real_design))
 
     # Predict the same amplifier with no parasitics
-    typical = next(c for c in device.read_corners() if c.name == "tt")
+    typical = next(c for c in device.read_corners(ROOT / device.LIMITS) if c.name == "tt")
     predicted = amplifier.predict(real_design, typical, device.corner_header(typical), 16, 16, tmp_path / "tool")
     print(f"gain {predicted.gain_db:.3f} dB against {figures['gain_db']:.3f} dB, "
           f"bandwidth {predicted.bw_ghz:.2f} GHz against {figures['bw_ghz']:.2f} GHz, "

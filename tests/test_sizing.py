@@ -5,6 +5,7 @@ import tomllib
 from types import SimpleNamespace
 
 import pytest
+from conftest import ROOT
 
 from bocsizer import agreement, benchmark, cli, device, sizing
 
@@ -90,7 +91,7 @@ def prediction(corner, ccode, rcode, gain_db, bw_ghz):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_outcome_picks_the_worst_gain_and_bandwidth_in_both_orders(real_design, order):
-    corners = device.read_corners()
+    corners = device.read_corners(ROOT / device.LIMITS)
     predictions = [prediction("tt", 0, 0, 13.0, 90.0), prediction("slow_hot", 0, 31, 12.0, 95.0),
                    prediction("fast_cold", 31, 0, 14.0, 80.0)][::order]
     result = sizing.outcome(real_design, corners, predictions)
@@ -148,7 +149,7 @@ def test_stage_count_for_a_target():
 
 
 def test_rows_from_the_specification():
-    rows = sizing.read_rows()
+    rows = sizing.read_rows(ROOT / device.LIMITS)
     assert rows == sizing.Rows(10.0, 60.0, 1.2)
 
 
