@@ -1,4 +1,4 @@
-# Corner list written by hand for the device reader tests: a corner table that does not close
+# Corner list written out for the device reader tests: a corner table that does not close
 
 kind = "analog"
 kit = "ihp-sg13g2"

@@ -1,4 +1,4 @@
-# Corner list written by hand for the device reader tests: the second corner names no vddd
+# Corner list written out for the device reader tests: the second corner names no vddd
 
 kind = "analog"
 kit = "ihp-sg13g2"
