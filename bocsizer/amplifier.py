@@ -85,36 +85,35 @@ def cbank_capacitance_ff(design, ccode, passives, hz):
 def stage_elements(net, design, point, ccode, bank_ohm, parasitics):
     """One half-stage: Q2 under Q1, its emitter network and Q1's base network, between two taps."""
     cell = design.cell
-    node = {name: name for name in ("base", "collector", "emitter", "middle", "cascode", "bank")}
     stage.npn_elements(net, point.q2, "middle", "base", "emitter", "q2")
     stage.npn_elements(net, point.q1, "collector", "cascode", "middle", "q1")
 
     # Emitter network, behind its wiring
-    bank = node["emitter"]
+    bank = "emitter"
     if parasitics.emitter_wiring_ac_ohm > 0:
-        bank = node["bank"]
-        net.resistor(node["emitter"], bank, parasitics.emitter_wiring_ac_ohm)
+        bank = "bank"
+        net.resistor("emitter", bank, parasitics.emitter_wiring_ac_ohm)
     net.resistor(bank, "0", bank_ohm)
     cbank_elements(net, design, ccode, point.passives, bank, "plate", parasitics)
 
     # Cascode base: damping to VCAS and decoupling to ground
     damping = banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um) * point.passives.rppd_scale
-    net.resistor(node["cascode"], "0", point.passives.resistors.get("damping", damping))
-    net.capacitor(node["cascode"], "0",
+    net.resistor("cascode", "0", point.passives.resistors.get("damping", damping))
+    net.capacitor("cascode", "0",
                   banks.cmim_ff(cell.decoupling_side_um, cell.decoupling_side_um) * point.passives.cmim_scale)
 
     # Wiring capacitances; across the halves, the far end moves opposite
     for a, b, anti, ff in parasitics.capacitances:
         if b is None:
-            net.capacitor(node[a], "0", ff)
+            net.capacitor(a, "0", ff)
         elif a == b:
-            net.capacitor(node[a], "0", extracted.anti_weight(a, b, anti) * ff if anti else 0)
+            net.capacitor(a, "0", extracted.anti_weight(a, b, anti) * ff if anti else 0)
         elif anti:
-            for x, y in ((node[a], node[b]), (node[b], node[a])):
+            for x, y in ((a, b), (b, a)):
                 net.capacitor(x, "0", ff)
                 net.transcapacitance(x, "0", y, "0", ff)
         else:
-            net.capacitor(node[a], node[b], ff)
+            net.capacitor(a, b, ff)
 
 
 def stage_two_port(design, point, ccode, bank_ohm, parasitics, hz):
@@ -174,9 +173,10 @@ def response(design, point, ccode, bank_ohm, parasitics, hz):
     return gains(design, stage_two_port(design, point, ccode, bank_ohm, parasitics, hz), hz)
 
 
-def sweep_hz():
-    """The ac bench's frequencies: points a decade from the midband frequency up."""
-    start, stop, per_decade = bench.SWEEP
+def sweep_hz(per_decade=None):
+    """The ac bench's frequencies from the midband frequency up, at its own or another count a decade."""
+    start, stop, bench_per_decade = bench.SWEEP
+    per_decade = per_decade or bench_per_decade
     count = int(round(math.log10(stop / start) * per_decade))
     return [start * 10 ** (k / per_decade) for k in range(count + 1)]
 

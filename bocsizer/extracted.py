@@ -1,5 +1,6 @@
 # Extracted unit cell parasitics
 
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -97,10 +98,20 @@ def parameters(words):
 
 
 def read_cell(path, name="twd_cell"):
-    """The elements of subcircuit name in an extracted netlist."""
+    """The elements of subcircuit name in an extracted netlist, read once while the file stays the same.
+
+    Callers only read the cell; a sizing search asks for the same netlist at every candidate.
+    """
     path = Path(path)
     if not path.is_file():
         raise ExtractedError(f"{path} is missing")
+    status = path.stat()
+    return _read_cell(str(path.resolve()), status.st_mtime_ns, status.st_size, name)
+
+
+@functools.lru_cache(maxsize=8)
+def _read_cell(where, modified_ns, size, name):
+    path = Path(where)
 
     # Join continuation lines
     lines = []
@@ -112,7 +123,7 @@ def read_cell(path, name="twd_cell"):
             lines.append(text)
 
     cell = None
-    for number, text in enumerate(lines, start=1):
+    for text in lines:
         words = text.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == name:

@@ -5,10 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from bocsizer import amplifier, banks, bench, design, device, line, stage
+from bocsizer import amplifier, banks, design, device, line, stage
 
 EXTREME_CODES = ((0, 0), (0, 31), (31, 0), (31, 31))
-DEFAULT_CODE = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
 MARGIN_DB = 1.5
 
 # Frequencies of the stage figures: the midband point and one near the lines' working band
@@ -85,9 +84,7 @@ def power_w(design, corner, bias):
 
 
 def search_hz():
-    start, stop, _ = bench.SWEEP
-    count = int(round(math.log10(stop / start) * SEARCH_PER_DECADE))
-    return [start * 10 ** (k / SEARCH_PER_DECADE) for k in range(count + 1)]
+    return amplifier.sweep_hz(SEARCH_PER_DECADE)
 
 
 def evaluate(record, corners, headers, folder, netlist, codes=EXTREME_CODES, hz=None, rbank_scale=1.0):
@@ -116,11 +113,12 @@ def peaking_db(prediction):
     return 20 * math.log10(max(inside) / prediction.response[0])
 
 
-def stage_capacitances(record, point, ccode, bank_ohm, parasitics, hz=STAGE_HZ):
-    """Input and output capacitance and input conductance of one half-stage at hz."""
-    y = amplifier.stage_two_port(record, point, ccode, bank_ohm, parasitics, [hz])[0]
-    w = stage.omega(hz)
-    return y[0, 0].imag / w * 1e15, y[1, 1].imag / w * 1e15, y[0, 0].real * 1e3
+def stage_figures(record, point, ccode, bank_ohm, parasitics):
+    """Effective gm at the midband frequency, and input capacitance, output capacitance and input
+    conductance at STAGE_HZ, of one half-stage, from one two-port."""
+    midband, upper = amplifier.stage_two_port(record, point, ccode, bank_ohm, parasitics, [MIDBAND_HZ, STAGE_HZ])
+    w = stage.omega(STAGE_HZ)
+    return abs(midband[1, 0]), upper[0, 0].imag / w * 1e15, upper[1, 1].imag / w * 1e15, upper[0, 0].real * 1e3
 
 
 def matched_line(record, corner, header, folder, netlist):
@@ -130,11 +128,10 @@ def matched_line(record, corner, header, folder, netlist):
     ln = record.line
     bias, point, parasitics = amplifier.operating_point(record, corner, header, banks.DEFAULT_RCODE,
                                                         Path(folder) / corner.name, netlist)
-    cin, cout, _ = stage_capacitances(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics)
-    y = amplifier.stage_two_port(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics, [MIDBAND_HZ])[0]
+    gm, cin, cout, _ = stage_figures(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics)
     base_c = ln.base_c_ff + cin
     padding = max(0.0, base_c - ln.collector_c_ff - cout)
-    return round(line.matched_inductance_ph(ln.z0_ohm, base_c), 1), round(padding, 1), abs(y[1, 0])
+    return round(line.matched_inductance_ph(ln.z0_ohm, base_c), 1), round(padding, 1), gm
 
 
 def candidate(record, stages, iref_ma, line_ph, padding_ff):
@@ -191,14 +188,12 @@ def propose(record, corners, headers, folder, netlist, rows, progress=print):
 
 
 def rbank_span(record, corners, headers, folder, netlist, rows):
-    """The R bank scales that keep the gain row with margin at rcode 0 and the bandwidth row at rcode 31."""
+    """The R bank scales that keep the gain margin and the bandwidth row at every corner and extreme code."""
     hz = search_hz()
     usable = []
     for scale in RBANK_SCALES:
         predictions = evaluate(record, corners, headers, folder, netlist, hz=hz, rbank_scale=scale)
-        gain = least(predictions, lambda p: p.gain_db).gain_db
-        bandwidth = least(predictions, lambda p: p.bw_ghz).bw_ghz
-        if gain >= rows.gain_min_db + MARGIN_DB and bandwidth >= rows.bandwidth_min_ghz:
+        if meets(outcome(record, corners, predictions), rows):
             usable.append(scale)
     return usable
 
@@ -212,9 +207,7 @@ def stage_lines(record, prediction):
     ce = amplifier.cbank_capacitance_ff(record, prediction.ccode, prediction.point.passives, STAGE_HZ)
     w = stage.omega(STAGE_HZ)
     cpi = (q2.cbe_ff + q2.cbex_ff) * 1e-15
-    cin, cout, gin = stage_capacitances(record, prediction.point, prediction.ccode, bank, prediction.parasitics)
-    y = amplifier.stage_two_port(record, prediction.point, prediction.ccode, bank, prediction.parasitics,
-                                 [MIDBAND_HZ, STAGE_HZ])
+    gm, cin, cout, gin = stage_figures(record, prediction.point, prediction.ccode, bank, prediction.parasitics)
     thesis_gm = stage.rc_degenerated_gm(q2.gm_s, cpi, q2.rb_ohm, degeneration, ce * 1e-15, stage.omega(MIDBAND_HZ))
     thesis_cin = stage.degenerated_input_capacitance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e15
     thesis_gin = stage.degenerated_input_conductance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e3
@@ -230,7 +223,7 @@ def stage_lines(record, prediction):
         f"ro {1 / max(abs(q2.go_s), 1e-12) / 1e3:.0f} kohm, Ccs {q2.ccs_ff:.1f} fF",
         f"      degeneration {bank:.2f} + {wiring:.2f} wiring + {q2.re_ohm:.2f} re ohm, C bank {ce:.1f} fF, "
         f"zero {zero:.0f} GHz, gm pole {pole:.0f} GHz",
-        f"      effective gm {abs(y[0][1, 0]) * 1e3:.1f} mS (3.1-12: {abs(thesis_gm) * 1e3:.1f} mS), "
+        f"      effective gm {gm * 1e3:.1f} mS (3.1-12: {abs(thesis_gm) * 1e3:.1f} mS), "
         f"at 50 GHz Cin {cin:.1f} fF and Gin {gin:.2f} mS (3.1-8, 3.1-9: {thesis_cin:.1f} fF, {thesis_gin:.2f} mS), "
         f"Cout {cout:.1f} fF",
         f"      base line {line.impedance_ohm(ln.base_l_ph, base_c):.1f} ohm, cutoff "
@@ -257,10 +250,8 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
                   f"power up to {current.power_w:.3f} W"]
 
     # Compare with the lossless count of 3.1-1 at the least effective gm
-    def effective(p):
-        return abs(amplifier.stage_two_port(record, p.point, p.ccode, p.bias.bank_ohm, p.parasitics, [MIDBAND_HZ])[0][1, 0])
-    weakest = least(predictions, effective)
-    gm = effective(weakest)
+    gms = [stage_figures(record, p.point, p.ccode, p.bias.bank_ohm, p.parasitics)[0] for p in predictions]
+    gm, weakest = least(zip(gms, predictions), lambda pair: pair[0])
     stages = record.amplifier.stages
     lines.append(f"3.1-1 at the least effective gm, {gm * 1e3:.1f} mS ({where(weakest)}): {stages} lossless stages "
                  f"give {amplifier.gain_db(stages, gm, record.line.z0_ohm):.2f} dB, and "

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocsizer import amplifier, device
+from bocsizer import amplifier, device, extracted
 from bocsizer import design as design_module
 
 DECK = Path(__file__).resolve().parent / "cases" / "two_stage.sp"
@@ -39,7 +39,6 @@ LINE_ELEMENTS = {
     "Rout": ("z0_ohm", 1.0),
     "Ccouple": ("coupling_pf", 1e-12),
 }
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
 
 def ideal_cell(hz):
@@ -53,19 +52,12 @@ def ideal_cell(hz):
     return y
 
 
-def spice_value(word):
-    word = word.lower()
-    if word[-1] in SUFFIXES:
-        return float(word[:-1]) * SUFFIXES[word[-1]]
-    return float(word)
-
-
 def element_values(deck):
     values = {}
     for line in deck.splitlines():
         words = line.split()
         if len(words) == 4 and words[0][0] in "LRC":
-            values[words[0]] = spice_value(words[3])
+            values[words[0]] = extracted.value(words[3])
     return values
 
 
