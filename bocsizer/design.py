@@ -69,6 +69,17 @@ SCHEMA = {
         "decoupling_pf": float,
         "vcas_drop_v": float,
     },
+    "logic": {
+        "nmos_w_um": float,
+        "pmos_w_um": float,
+        "l_um": float,
+        "rise_target_ns": float,
+        "taper": float,
+        "bus_um": float,
+        "wire_ff_per_um": float,
+        "gate_ff_per_um": float,
+        "pmos_sat_ua_per_um": float,
+    },
     "line": {
         "base_l_ph": float,
         "collector_l_ph": float,
@@ -109,6 +120,7 @@ class Design:
     devices: Section
     cell: Section
     amplifier: Section
+    logic: Section
     line: Section
 
 
@@ -160,6 +172,7 @@ def parse(raw, path=Path("<record>")):
         devices=Section("devices", sections["devices"]),
         cell=Section("cell", sections["cell"]),
         amplifier=Section("amplifier", sections["amplifier"]),
+        logic=Section("logic", sections["logic"]),
         line=Section("line", sections["line"]),
     )
     check(design)
@@ -277,6 +290,19 @@ def check(design):
     for key in ("follower_load_ohm", "pulldown_ohm", "decoupling_pf", "vcas_drop_v"):
         if amp.values[key] <= 0:
             raise DesignError(f"{path}: [amplifier] {key} must be positive")
+
+    # Digital cells and gate drivers
+    logic = design.logic
+    _at_least(logic.nmos_w_um, NMOS_MIN_W_UM, f"{path}: [logic] nmos_w_um")
+    _at_least(logic.pmos_w_um, NMOS_MIN_W_UM, f"{path}: [logic] pmos_w_um")
+    _at_least(logic.l_um, NMOS_MIN_L_UM, f"{path}: [logic] l_um")
+    for key in ("rise_target_ns", "wire_ff_per_um", "gate_ff_per_um", "pmos_sat_ua_per_um"):
+        if logic.values[key] <= 0:
+            raise DesignError(f"{path}: [logic] {key} must be positive")
+    if logic.bus_um < 0:
+        raise DesignError(f"{path}: [logic] bus_um must not be negative")
+    if logic.taper <= 1:
+        raise DesignError(f"{path}: [logic] taper must be above 1")
 
     # Line model
     line = design.line

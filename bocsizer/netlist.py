@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-from bocsizer import banks
+from bocsizer import banks, logic
 
-CELLS = ("twd_cbank", "twd_rbank", "twd_cell")
+CELLS = ("twd_cbank", "twd_rbank", "twd_cell", "twd_scan", "twd_decoder")
 
 # Halves of a stage: input port, output port and inner net suffix. A half inverts, so the
 # half driven by inp feeds outn.
@@ -88,7 +88,16 @@ def twd_cell(design):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"twd_cbank": twd_cbank, "twd_rbank": twd_rbank, "twd_cell": twd_cell}
+def twd_scan(design):
+    return "\n".join([header("twd_scan", design)] + logic.schematic(logic.scan(design), "twd_scan")) + "\n"
+
+
+def twd_decoder(design):
+    return "\n".join([header("twd_decoder", design)] + logic.schematic(logic.decoder(design), "twd_decoder")) + "\n"
+
+
+WRITERS = {"twd_cbank": twd_cbank, "twd_rbank": twd_rbank, "twd_cell": twd_cell, "twd_scan": twd_scan,
+           "twd_decoder": twd_decoder}
 
 
 def write_files(design, folder, names, writers, suffix, kind):
