@@ -61,7 +61,7 @@ def test_empty_key_at_top_level_fails(raw_record):
     fails(raw_record, "unknown key  at the top level")
 
 
-SECTIONS = ["cbank", "rbank", "devices", "cell", "amplifier", "line"]
+SECTIONS = ["cbank", "rbank", "devices", "cell", "amplifier", "logic", "line"]
 
 
 @pytest.mark.parametrize("section", SECTIONS)
@@ -181,6 +181,15 @@ PAST_LIMITS = [
     past("replica nx 3", [("amplifier", "replica_nx", 3)], "replica_nx 3 must divide [cell] q2_nx 4"),
     past("vcas drop 0", [("amplifier", "vcas_drop_v", 0.0)], "[amplifier] vcas_drop_v must be positive"),
     past("pulldown 0", [("amplifier", "pulldown_ohm", 0.0)], "[amplifier] pulldown_ohm must be positive"),
+    past("logic nmos w", [("logic", "nmos_w_um", 0.149)], "[logic] nmos_w_um is 0.149, below the minimum of 0.15"),
+    past("logic pmos w", [("logic", "pmos_w_um", 0.149)], "[logic] pmos_w_um is 0.149, below the minimum of 0.15"),
+    past("logic l", [("logic", "l_um", 0.129)], "[logic] l_um is 0.129, below the minimum of 0.13"),
+    past("rise target 0", [("logic", "rise_target_ns", 0.0)], "[logic] rise_target_ns must be positive"),
+    past("gate capacitance 0", [("logic", "gate_ff_per_um", 0.0)], "[logic] gate_ff_per_um must be positive"),
+    past("saturation current 0", [("logic", "pmos_sat_ua_per_um", 0.0)], "[logic] pmos_sat_ua_per_um must be positive"),
+    past("wire 0", [("logic", "wire_ff_per_um", 0.0)], "[logic] wire_ff_per_um must be positive"),
+    past("bus negative", [("logic", "bus_um", -0.01)], "[logic] bus_um must not be negative"),
+    past("taper 1", [("logic", "taper", 1.0)], "[logic] taper must be above 1"),
     past("base l 0", [("line", "base_l_ph", 0.0)], "[line] base_l_ph must be positive"),
     past("coupling 0", [("line", "coupling_pf", 0.0)], "[line] coupling_pf must be positive"),
     past("padding negative", [("line", "padding_ff", -0.01)], "[line] padding_ff must not be negative"),
@@ -220,6 +229,9 @@ INSIDE_LIMITS = {
     "replica nx 2": [("amplifier", "replica_nx", 2)],
     "stages 1": [("amplifier", "stages", 1)],
     "lossless line": [("line", "series_ohm", 0.0), ("line", "padding_ff", 0.0)],
+    "logic least sizes": [("logic", "nmos_w_um", 0.15), ("logic", "pmos_w_um", 0.15), ("logic", "l_um", 0.13)],
+    "no bus": [("logic", "bus_um", 0.0)],
+    "taper just above 1": [("logic", "taper", 1.01)],
 }
 
 

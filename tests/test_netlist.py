@@ -127,7 +127,8 @@ def test_rbank_widths_are_binary(real_design):
 
 def test_write_cells_writes_every_cell(real_design, tmp_path):
     written = netlist.write_cells(real_design, tmp_path / "cells")
-    assert [path.name for path in written] == ["twd_cbank.spice", "twd_rbank.spice", "twd_cell.spice"]
+    assert [path.name for path in written] == [f"{cell}.spice" for cell in netlist.CELLS]
+    assert "twd_scan.spice" in [path.name for path in written]
     for path in written:
         print(f"wrote {path}")
         assert path.read_text() == getattr(netlist, path.stem)(real_design)

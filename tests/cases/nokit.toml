@@ -59,6 +59,17 @@ vcas_drop_v = 1.35
 # a section: base_l_ph = z0^2 * stage_input_ff, and the collector tap is padded up to the stage
 # input. The stage capacitances are from an AC run of the schematic cell at tt and the default
 # code, with its bases at the bench's bias of 0.98 V, between 5 GHz and 45 GHz.
+[logic]
+nmos_w_um = 0.5
+pmos_w_um = 1.0
+l_um = 0.13
+rise_target_ns = 0.5
+taper = 4.0
+bus_um = 1000.0
+wire_ff_per_um = 0.2
+gate_ff_per_um = 1.6
+pmos_sat_ua_per_um = 120.0
+
 [line]
 base_l_ph = 62.5
 collector_l_ph = 62.5
