@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from bocsizer import banks, control, netlist
 from bocsizer.design import RPPD_MIN_L_UM, replica_ratio
 
-BENCHES = ("cbank", "ac")
+BENCHES = ("cbank", "ac", "scan")
 
 
 @dataclass(frozen=True)
@@ -358,7 +358,184 @@ def ac_control(design):
     return lines
 
 
-WRITERS = {"cbank": cbank, "ac": ac}
+SCAN_DATA = "scan.dat"
+
+# Word A of the scan bench, as ccode and rcode. Neither it nor its complement is the default code.
+SCAN_CODE = (13, 18)
+
+
+# Take 2 ns a bit, for margin at slow_hot after extraction. The run costs little more than at 1 ns,
+# since the simulator's steps gather at the edges.
+@dataclass(frozen=True)
+class ChainTiming:
+    """Times in seconds of the scan bench; a sample is a level's mean over the window ending at its time."""
+    clock_period: float = 2e-9
+    edge: float = 20e-12
+    power_up: float = 1e-9
+    settle: float = 2e-9
+    gap: float = 1e-9
+    update_pulse: float = 2e-9
+    reset_pulse: float = 3e-9
+    window: float = 100e-12
+
+
+CHAIN_TIMING = ChainTiming()
+
+
+@dataclass(frozen=True)
+class Sample:
+    label: str
+    time: float
+
+
+@dataclass(frozen=True)
+class ScanPattern:
+    """Source points of the scan bench, its samples in time order, and the end of the run."""
+    clock: list
+    data: list
+    update: list
+    reset: list
+    samples: list
+    stop: float
+
+
+def complement(code):
+    ccode, rcode = code
+    return max(banks.CCODES) - ccode, max(banks.RCODES) - rcode
+
+
+def scan_pattern(timing=CHAIN_TIMING):
+    """Power-up reset; A shifted and latched; its complement shifted and latched; A shifted with sle
+    low; srst from that state; ten clocks with sle low. sdo is sampled before each clock of the last
+    three shifts, the latches after each update, after the shift with sle low and after the reset."""
+    high = "{vddd}"
+    clock, data, update, reset = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [(0.0, high)]
+    samples = []
+    period = timing.clock_period
+
+    def shift(start, word, name, watch):
+        for position, bit in enumerate(word):
+            begin = start + position * period
+            rise = begin + period / 2
+            step(data, begin, high if bit else 0, timing.edge)
+            step(clock, rise, high, timing.edge)
+            step(clock, begin + period, 0, timing.edge)
+            if watch:
+                samples.append(Sample(f"sdo before clock {position + 1} of the {name}", rise))
+        return start + len(word) * period
+
+    def pulse(points, start, width):
+        step(points, start, high, timing.edge)
+        step(points, start + width, 0, timing.edge)
+
+    word = banks.scan_word(*SCAN_CODE)
+    other = banks.scan_word(*complement(SCAN_CODE))
+
+    # Release the power-up reset
+    step(reset, timing.power_up, 0, timing.edge)
+    now = timing.power_up + timing.settle
+
+    # Shift A in and latch it, then its complement, while sdo shows A
+    for name, bits, watch in (("first shift", word, False), ("second shift", other, True)):
+        now = shift(now, bits, name, watch)
+        pulse(update, now + timing.gap, timing.update_pulse)
+        now += timing.gap + timing.update_pulse + timing.settle
+        samples.append(Sample(f"latches after the update of the {name}", now))
+
+    # Shift A again with sle low, while sdo shows the complement
+    now = shift(now, word, "third shift", True) + timing.gap
+    samples.append(Sample("latches after the third shift, with sle low", now))
+
+    # Reset from there, and shift the flip-flops' reset word out
+    pulse(reset, now + timing.gap, timing.reset_pulse)
+    now += timing.gap + timing.reset_pulse + timing.settle
+    samples.append(Sample("latches after the reset", now))
+    stop = shift(now, [0] * len(banks.SCAN_CHAIN), "fourth shift", True)
+    return ScanPattern(clock, data, update, reset, samples, stop)
+
+
+SCAN_SIGNALS = ("sdo",) + banks.SCAN_CHAIN
+
+
+def scan_columns():
+    """Columns of the scan bench's data file, in the order the deck writes them."""
+    return (["sample", "at_ns", "supply"] + [f"dut_{signal}" for signal in SCAN_SIGNALS]
+            + [f"ref_{signal}" for signal in SCAN_SIGNALS])
+
+
+def sample_loop(samples, timing, data):
+    """Control lines that reduce each sample's window to one row of the data file."""
+    columns = scan_columns()
+    count = len(samples)
+    lines = [f"compose sample_end values {' '.join(number(s.time) for s in samples)}",
+             f"let sample = vector({count})",
+             "let at_ns = 1e9 * sample_end"]
+    lines += [f"let {name} = vector({count})" for name in columns[2:]]
+
+    # Take each level's mean over the window before its sample time
+    lines += [
+        "let slot = 0",
+        f"while slot < {count}",
+        "  let until = sample_end[slot]",
+        f"  let mask = (time gt until - {number(timing.window)}) * (time le until)",
+        "  let width = integ(mask)",
+        "  let total = integ(v(vddd) * mask)",
+        "  let supply[slot] = total[length(total) - 1] / width[length(width) - 1]",
+    ]
+    for signal in SCAN_SIGNALS:
+        for side, node in (("dut", signal), ("ref", f"xspice_{signal}")):
+            lines += [
+                f"  let total = integ(v({node}) * mask)",
+                f"  let {side}_{signal}[slot] = total[length(total) - 1] / width[length(width) - 1]",
+            ]
+    lines += ["  let slot = slot + 1", "end"]
+
+    # Write one row a sample
+    lines.append("setplot new")
+    lines += [f"let {name} = tran1.{name}" for name in columns]
+    lines += ["setscale sample", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(columns)}"]
+    return lines
+
+
+def scan(design, timing=CHAIN_TIMING):
+    """The scan bench: twd_scan against the XSPICE chain on the same sources."""
+    pattern = scan_pattern(timing)
+    reference = [name if name in ("sclk", "sdi", "sle", "srst") else f"xspice_{name}"
+                 for name in control.ports(design)]
+
+    lines = [
+        f"* scan bench of twd_scan, generated by bocsizer netlist from {design.path.as_posix()}, do not edit",
+        "",
+        "* Supply the chain. It draws nothing from VCC, whose source only states the corner.",
+        "Vvddd vddd 0 {vddd}",
+        "Vvcc vcc 0 {vdd}",
+        "",
+        "* Chain under test",
+        "Xdut sclk sdi sle srst " + " ".join(SCAN_SIGNALS) + " vddd 0 twd_scan",
+        "",
+        "* Reference chain and decoder on the same sources, its gate outputs on nodes of their own",
+        "Xreference " + " ".join(reference) + f" {control.SUBCKT}",
+        *control.subcircuit(design),
+        "",
+        "* Scan sources, srst high from the start",
+        *pwl("Vsclk", "sclk", pattern.clock),
+        *pwl("Vsdi", "sdi", pattern.data),
+        *pwl("Vsle", "sle", pattern.update),
+        *pwl("Vsrst", "srst", pattern.reset),
+        "",
+        ".control",
+        "set num_threads=1",
+        # Step at most half a sample window, so that every window holds simulated points. Steps of a
+        # fifth of it took half as long again and moved no level by more than 4 mV.
+        f"tran 10p {number(pattern.stop)} 0 {number(timing.window / 2)}",
+        *sample_loop(pattern.samples, timing, SCAN_DATA),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"cbank": cbank, "ac": ac, "scan": scan}
 
 
 def write_benches(design, folder, benches=BENCHES):

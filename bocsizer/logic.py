@@ -156,6 +156,13 @@ def flop(design):
     ))
 
 
+def sized(library, design, scale):
+    """The name of the inverter of a given multiple of the unit, added to the library when new."""
+    if scale == 1:
+        return "twd_inv"
+    return library.add(inverter(design, f"twd_drive{scale}", scale)).name
+
+
 def buffer(name, net_in, net_out, inner):
     """Two unit inverters in series."""
     return [Instance(f"{name}A", "twd_inv", (net_in, inner) + SUPPLIES),
@@ -180,11 +187,13 @@ def scan(design):
     default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     instances = []
 
-    # Buffer the clock, reset and update enable once for every bit
-    instances += buffer("XCLK", "sclk", "clk", "sclk_b")
-    instances += buffer("XRST", "srst", "rst", "srst_b")
-    instances.append(Instance("XSLEN", "twd_inv", ("sle", "sle_n") + SUPPLIES))
-    instances.append(Instance("XSLEP", "twd_inv", ("sle_n", "sle_p") + SUPPLIES))
+    # Buffer the clock, reset and update enable once for every bit. Each line carries its gates and
+    # 120 fF to 210 fF of wiring, which a unit inverter slewed over 2 ns at slow_hot.
+    for name, net_in, inner, net_out, first, second in (("XCLK", "sclk", "sclk_b", "clk", 3, 12),
+                                                        ("XRST", "srst", "srst_b", "rst", 2, 6),
+                                                        ("XSLE", "sle", "sle_n", "sle_p", 4, 4)):
+        instances.append(Instance(f"{name}A", sized(library, design, first), (net_in, inner) + SUPPLIES))
+        instances.append(Instance(f"{name}B", sized(library, design, second), (inner, net_out) + SUPPLIES))
 
     # Chain the flip-flops from sdi, each with its update latch; reset drives a bit to its default
     data = "sdi"
@@ -317,7 +326,7 @@ def decoder(design):
         stages = driver_stages(design, output)
         net = source
         for k, scale in enumerate(stages):
-            cell = library.add(inverter(design, f"twd_drive{scale}", scale)).name if scale > 1 else "twd_inv"
+            cell = sized(library, design, scale)
             out = output if k == len(stages) - 1 else f"{output}_d{k}"
             logic.instances.append(Instance(f"XDRV_{output}_{k}", cell, (net, out) + SUPPLIES))
             net = out

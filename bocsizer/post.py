@@ -222,7 +222,65 @@ def cbank(data, record):
         show(name, value)
 
 
-POSTS = {"cbank": (cbank, bench.CBANK_DATA), "ac": (ac, bench.AC_DATA)}
+def scan_expected():
+    """Bits that each sample of the scan bench must read, in the deck's order, from the pattern's codes."""
+    word = bench.SCAN_CODE
+    other = bench.complement(word)
+    default = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
+
+    def latches(code):
+        return banks.code_bits(*code)
+
+    def shifted_out(code):
+        return [{"sdo": bit} for bit in banks.scan_word(*code)]
+
+    return [latches(word), *shifted_out(word), latches(other), *shifted_out(other), latches(other),
+            latches(default), *shifted_out(default)]
+
+
+def level_text(level, bit):
+    shown = "neither high nor low" if bit is None else ("high" if bit else "low")
+    return f"{level:.3f} V ({shown})"
+
+
+def scan_figures(rows, timing=bench.CHAIN_TIMING):
+    """Errors and compared bits of the scan bench, and a line for each bit that fails."""
+    samples = bench.scan_pattern(timing).samples
+    expected = scan_expected()
+    if len(rows) != len(samples):
+        raise BenchError(f"the data file holds {len(rows)} samples, the bench takes {len(samples)}")
+    failures = []
+    checked = 0
+    for index, (row, sample, bits) in enumerate(zip(rows, samples, expected)):
+        at_ns = sample.time * 1e9
+        if whole(row["sample"], "sample") != index or not math.isclose(row["at_ns"], at_ns, abs_tol=1e-6):
+            raise BenchError(f"row {index} is sample {row['sample']:g} at {row['at_ns']:g} ns, the bench takes "
+                             f"sample {index} at {at_ns:g} ns")
+        supply = row["supply"]
+        if supply <= 0:
+            raise BenchError(f"VDDD reads {supply} V at sample {index}")
+
+        # Read each bit on both chains; the reference must also match the pattern
+        for signal, bit in bits.items():
+            checked += 1
+            dut, ref = row[f"dut_{signal}"], row[f"ref_{signal}"]
+            dut_bit, ref_bit = gate_bit(dut, supply), gate_bit(ref, supply)
+            if dut_bit is None or dut_bit != ref_bit or ref_bit != bit:
+                failures.append(f"sample {index}, {sample.label}: {signal} reads {level_text(dut, dut_bit)} "
+                                f"on twd_scan and {level_text(ref, ref_bit)} on the reference, {bit} expected")
+    return [("errors", len(failures)), ("bits_checked", checked)], failures
+
+
+def scan(data, record):
+    rows = read_table(data, bench.scan_columns())
+    figures, failures = scan_figures(rows)
+    for failure in failures:
+        print(f"scan: {failure}")
+    for name, value in figures:
+        show(name, value)
+
+
+POSTS = {"cbank": (cbank, bench.CBANK_DATA), "ac": (ac, bench.AC_DATA), "scan": (scan, bench.SCAN_DATA)}
 
 
 def main(argv=None):

@@ -79,7 +79,7 @@ Cases of the second review
    * - R2-1
      - The decoder and scan chain exist only as ideal XSPICE models. No cell holds them, so every row can pass while the delivered layout has no ``sclk``, ``sdi``, latch or decoder.
      - Draw transistor-level decoder and scan-chain cells on VDDD, with layout, LVS and extraction, place them in ``twd_core``, and run the C bank bench through them with XSPICE kept as the reference.
-     - Not built yet. The XSPICE reference and the Verilog exist, and the C bank bench runs through the XSPICE models. The two transistor-level cells stand in ``signoff/pending`` as ``release:cell:twd_decoder`` and ``release:cell:twd_scan``.
+     - Partly built. ``twd_scan`` and ``twd_decoder`` are drawn from sg13_lv_nmos and sg13_lv_pmos PCells and are clean in drc, lvs and pex in ``signoff run``. The scan bench runs the extracted ``twd_scan`` against the XSPICE chain at every corner, under the rows scan_errors and scan_coverage. The C bank bench still takes its gates from the XSPICE decoder (``release:row:decoder_agreement`` and ``release:row:decoder_coverage``), and the cells are placed in no top cell yet (``release:cell:twd_top``).
    * - R2-2
      - The rated 0.5 Vppd input gives about 2.6 Vppd at the output, which may drive Q1 past 2.0 V at fast_cold, while Vce is checked only at 2 Vppd.
      - Record the peak Vce of every npn13G2 in the R_LM runs and withhold ``rlm64.rlm`` above 2.0 V, and set the VCAS drop for that swing.
@@ -88,3 +88,32 @@ Cases of the second review
      - ``vinpp`` = 0.5 can be read as the source's open-circuit voltage, which halves the drive of the R_LM and yield rows.
      - ``vinpp`` is the differential peak-to-peak voltage delivered to a matched 2x50 ohm input, so the source EMF is twice it, and the bench checks that level on a matched dummy load.
      - Not built yet. The definition is in the README's bench notes, and the project's sign-off configuration holds the row rlm64_input_level, which is pending until the rlm64 bench exists.
+
+Cases of the review of the control-cell change
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - C-1
+     - The control path of the delivered block was in no extracted bench. A wrong buffer input or two swapped lines in the wiring of ``twd_top`` is clean in LVS and passes every row, and a driver of inverter size rises in 4.98 ns into the r4 line at slow_hot.
+     - A control-path bench on the extracted ``twd_top`` sets the latches to walking-one and walking-zero codes, compares all 21 gate lines with the code map at the farthest bank, and holds the slowest line's rise after an update to 1 ns.
+     - Waits for ``twd_core`` and ``twd_top``. The rows control_path, control_coverage and control_rise stand in ``signoff/pending``. The drivers are sized now. ``logic.driver_stages`` sizes each from its line's full load, and ``tests/test_decoder.py`` runs the ``twd_decoder`` schematic at slow_hot with each output on its real switch gates and a 200 fF bus estimate. Every output rose from 10 % to 90 % in 474 ps to 583 ps, and g0's 581 ps lies within 0.8 to 1.4 times the hand figure C V / I of 494 ps. The rise on the extracted lines of ``twd_top`` is not measured yet.
+   * - C-2
+     - The rated input level was printed with no limit, so a source set to 0.5 V open-circuit would give the amplifier 0.25 Vppd and pass.
+     - ``rlm64.vin_vppd`` is held to 0.495 Vppd to 0.505 Vppd, and the ``mc`` and ``eye100`` benches print and hold the same figure.
+     - Waits for the rlm64, mc and eye100 benches. The row rlm64_input_level is in ``signoff/twdriver.toml`` and stands in ``signoff/pending`` with ``release:row:mc_input_level`` and ``release:row:eye100_input_level``.
+   * - C-3
+     - No fixed VCAS drop keeps Q1's peak under 2.0 V at fast_cold and its trough out of saturation at slow_hot.
+     - The drop tracks Q1's Vbe, and the PAM-4 benches print Q1's least Vce against a floor from the model's fT at the operating current.
+     - Waits for the rlm64 bench and the re-sizing. The rows rlm64_vce_peak and rlm64_vce_floor stand in ``signoff/pending``.
+   * - C-4
+     - After extraction the decoder's output nets can be renamed or split, and a comparison that pairs no outputs prints 0 mismatches.
+     - The C bank bench prints ``cbank.decoder_outputs_checked``, held to at least 512.
+     - Waits for the C bank bench through the extracted ``twd_decoder``. The rows decoder_agreement and decoder_coverage stand in ``signoff/pending``. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
+

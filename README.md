@@ -2,7 +2,7 @@
 
 bocsizer sizes the front end of optical-modulator drivers on IHP SG13G2. Its first design is twdriver, a differential distributed amplifier for a segmented Mach-Zehnder modulator. Each stage of twdriver is a pseudo-differential pair of degenerated cascodes, and each emitter is degenerated to ground by a tunable network of a C bank and an R bank. A scan chain loads the two 5-bit codes `ccode` and `rcode`.
 
-This release holds the two tuning-bank cells, the amplifier's unit cell, the control path that loads the banks as XSPICE models and Verilog, the C bank bench, the amplifier's AC bench, and the sizing tool that predicts the amplifier's gain and bandwidth. The whole core, the transistor-level decoder and scan chain and the large-signal benches come next, and `signoff/pending` lists each of them.
+This release holds the two tuning-bank cells, the amplifier's unit cell, the scan chain and decoder as transistor-level cells (with XSPICE models and Verilog of the same control path as references), the C bank bench, the scan bench, the amplifier's AC bench, and the sizing tool that predicts the amplifier's gain and bandwidth. The whole core, the top cell that places the control beside it, and the large-signal benches come next, and `signoff/pending` lists each of them.
 
 ## The tuning banks
 
@@ -60,6 +60,49 @@ The decoder turns `c1` to `c4` into the 15 thermometer gates, buffers `c0` onto 
 
 All sizes live in the design record, `design/twdriver.toml`. `make` prints the bank values that the tool computes from it, such as the capacitance at `ccode` 0 and 31, the two step sizes, and the resistance at `rcode` 0 and 31.
 
+## The control cells
+
+`twd_scan` and `twd_decoder` are the drawn control path. Both are built on VDDD from sg13_lv_nmos and sg13_lv_pmos PCells at the kit's least length, with ntap1 and ptap1 under the rails, and neither uses a kit standard cell. `bocsizer/logic.py` describes them as transistor netlists. The tool writes each schematic from that description, and `bocsizer/layout/digital.py` draws each layout from the same description, so the two always agree.
+
+| Cell | What it is |
+|---|---|
+| `twd_inv` | inverter, nmos 0.5 um and pmos 1.0 um |
+| `twd_nand2` | NAND2 with its series nmos doubled |
+| `twd_nor2` | NOR2 with its series pmos doubled |
+| `twd_tgate` | transmission gate that passes `a` to `y` while `en` is high and `enb` low |
+| `twd_latch` | transparent while `en` is high. A transmission gate passes `d`, a second one closes the loop through two NOR2, `set` forces `q` high and `reset` forces it low and wins |
+| `twd_flop` | master-slave flip-flop on the rising edge of `clk`, two latches with the same `set` and `reset`, and its own clock inverter |
+| `twd_driveN` | inverter of N fingers of the unit widths, for drivers and buffers |
+
+Each cell is drawn once and placed as an instance. A cell of transistors is a row cell with `gnd` on Metal1 at the bottom, the nmos, the pmos in an NWell strip and `vddd` on Metal1 at the top, 6.27 um high. A cell of instances abuts its children and runs its nets in a channel above them, a Metal3 track a net and a Metal2 column a pin, with nets whose spans do not overlap sharing a track. Its ports leave at its top edge, so it is again a row cell.
+
+`twd_scan` holds ten flip-flops in the order `SCAN_CHAIN` and ten update latches. A bit whose default is 1 takes the buffered `srst` on its `set` input, and the others take it on `reset`. The clock, reset and update enable are each buffered once for all ten bits by two inverters of 3 and 12, 2 and 6, and 4 and 4 units, because each line carries 120 fF to 210 fF of wiring. With unit buffers the extracted chain failed the scan bench at tt and slow_hot. `sdo` is the last flip-flop through two unit inverters.
+
+`twd_decoder` buffers each input by two unit inverters, which also give the complement. Each thermometer output is the least sum of products of its column of `DECODER_TABLE`, found by Quine-McCluskey and built from NAND2, NOR2 and inverters, with common products shared. A patch of the table therefore changes the decoder's schematic and layout together. Output k drives `g` of the unit that `fill_order` names k-th, `c0` drives `g15`, and `k0` to `k4` drive `r0` to `r4`.
+
+| Cell | Size | Area | Transistors (fingers) | Wiring |
+|---|---|---|---|---|
+| `twd_scan` | 247.7 um by 12.4 um | 3079 um^2 | 396 (446) | 865 fF |
+| `twd_decoder` | 205.4 um by 16.0 um | 3276 um^2 | 284 (568) | 844 fF |
+
+The areas and wiring are signoff's figures from the run of `signoff run signoff/twdriver.toml --only drc,lvs,pex` that drew these layouts.
+
+### Gate drivers
+
+Each of the 21 outputs ends in a tapered chain of inverters with an even count of stages. The last stage is sized by the tool so that C V / I is `rise_target_ns`, 0.5 ns, where C is the line's full load and I is the pmos saturation current at slow_hot. The full load is the switch gates that the line drives in every stage's two banks, and on `r0` to `r4` also in the replica's four R bank copies, plus a bus of 1000 um at 0.2 fF a micrometre. That allows for a line along the whole core with a tap at each stage. Each earlier stage is smaller by at most the `taper` of 4.
+
+| Lines | Stages, in unit inverters | Full load | Rise at slow_hot |
+|---|---|---|---|
+| `g0` to `g14` | 2, 5 | 276 fF | 581 ps to 583 ps |
+| `g15` | 2, 5 | 238 fF | 502 ps |
+| `r0` | 2, 5 | 251 fF | 528 ps |
+| `r1` | 2, 6 | 301 fF | 533 ps |
+| `r2` | 3, 8 | 402 fF | 504 ps |
+| `r3` | 3, 11 | 604 fF | 521 ps |
+| `r4` | 2, 4, 9, 19 | 1009 fF | 474 ps |
+
+The rise is from 10 % to 90 % of VDDD on the `twd_decoder` schematic, with each output on its real switch gates and an ideal capacitor for the bus, from one transient of `tests/test_decoder.py`. For `g0` it is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
+
 ## Set-up
 
 You need Python 3.11 or later, GNU make, KLayout, ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. Two commands do the rest on a fresh machine.
@@ -106,6 +149,26 @@ The code map engages the first `ccode >> 1` thermometer units of the fill order,
 Before it prints anything, the bench reads the applied code back from the gate levels of every window. A gate above 90 % of VDDD is high and one below 10 % is low. If any window applies a code other than the one under test, or a gate is neither high nor low, the bench prints no figure at all.
 
 The chain starts at the first code under test rather than at reset. Leaving the default code switches eight units off at once, and the charge that their switches leave on the bottom plates was still settling 14 ns later, which lowered the next steps by up to 10 %. For the same reason the XSPICE gate drivers ramp in 100 ps, as a real driver does, rather than in 10 ps.
+
+## The scan bench
+
+The bench `scan` holds the extracted `twd_scan` and the XSPICE chain on the same `sclk`, `sdi`, `sle` and `srst` sources, with a 2 ns clock at 50 % duty. It runs this pattern.
+
+1. `srst` is high from the start and is then released.
+2. Word A, `ccode` 13 and `rcode` 18, is shifted in and latched with an `sle` pulse.
+3. Its complement is shifted in and latched, while `sdo` shows A.
+4. A is shifted in again with `sle` low, while `sdo` shows the complement. The latches must keep the complement, which differs from A in every bit.
+5. `srst` is pulsed from that state.
+6. Ten clocks with `sdi` and `sle` low shift the flip-flops' reset word out at `sdo`.
+
+Each sample is a level's mean over the 100 ps before its time. The deck reads the ten latch outputs after each update, after the shift with `sle` low and after the reset, and `sdo` before each clock of the last three shifts, and writes a row a sample to `scan.dat`. `python3 -m bocsizer.post scan` counts a bit as an error when the chain under test reads neither above 90 % nor below 10 % of VDDD, when it differs from the XSPICE chain, or when the XSPICE chain differs from the pattern that the tool computes. It prints a line for each failing bit.
+
+| Figure | Meaning |
+|---|---|
+| `errors` | bits that failed the check |
+| `bits_checked` | bits compared, 40 latch bits and 30 `sdo` bits |
+
+The rows scan_errors (at most 0) and scan_coverage (at least 60) of the project's own hold these figures at every corner. The run `signoff sim signoff/twdriver.toml scan -j 3` gave 0 errors in 70 bits at tt, slow_hot and fast_cold. A clock of 1 ns a bit failed at slow_hot after extraction, and 1.5 ns passed, so 2 ns leaves margin.
 
 ## The amplifier bench
 
@@ -225,7 +288,7 @@ The tool reads gain up to 0.16 dB low and bandwidth up to 7 % high, most at tt a
 | `bocsizer netlist design/twdriver.toml` | writes the cell schematics into `build/cells/` and the bench decks into `build/benches/` |
 | `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
 | `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
-| `bocsizer layout design/twdriver.toml twd_cell` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
+| `bocsizer layout design/twdriver.toml twd_scan` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
 | `bocsizer size design/twdriver.toml` | prints the sizing report and the proposal; `--netlist`, `--corner` and `--no-search` narrow it |
 | `bocsizer size --thesis` | reproduces the thesis's worked sizing |
 | `python3 -m bocsizer.agreement` | the agreement bench's command, run by signoff with its environment |
@@ -259,7 +322,7 @@ These rules hold for every bench.
 
 - `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it. The R_LM bench prints the level that its source delivers into a matched dummy load as `rlm64.vin_vppd`.
 - The R_LM runs record the peak Vce of every npn13G2 as `rlm64.vce_peak_v` and print no `rlm64.rlm` when any exceeds 2.0 V, the top of the model's fitted range. The VCAS drop is chosen for this swing, not only for the 2 Vppd of the swing row.
-- The decoder and scan chain are drawn as transistor-level cells on VDDD and placed in `twd_core`. The XSPICE models stay as the reference that the C bank bench compares them with.
+- The decoder and scan chain are drawn as transistor-level cells on VDDD. The XSPICE models stay as the reference that the scan bench compares the chain with, and the C bank bench still takes its gates from them.
 
 ## Design notes
 
@@ -272,6 +335,8 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | the ac rows, 3 corners by 4 codes | 204 s of the spec check with 6 threads, which also holds the cbank runs |
 | one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
 | the same transient on the schematic | 11.6 s of one thread at tt |
+| one scan run, 100 ns on the extracted `twd_scan` | 73 s at tt, 63 s at slow_hot and 80 s at fast_cold, of one thread each with four runs sharing the machine |
+| drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
 | one agreement run, the tool and the extracted ac bench at the default code | 5 s at tt, 73 s at slow_hot and 85 s at fast_cold, of one thread each in a CI run, the tool's part under 1 s |
 | a whole CI run on a clean clone, held to 2 cores by `taskset -c 0,1` | 755 s, of which the spec check took 520 s and the faults check 177 s |
 
