@@ -2,6 +2,7 @@
 
 import copy
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -91,3 +92,28 @@ def run_ngspice(folder, deck):
 @pytest.fixture
 def ngspice():
     return run_ngspice
+
+
+def pwl_sources(deck, supply):
+    """Each PWL source's points of a bench deck, by source name, with {vddd} read as supply."""
+    found = {}
+    name = None
+    for line in deck.splitlines():
+        opened = re.match(r"(V\w+) \w+ 0 pwl\($", line)
+        if opened:
+            name = opened.group(1)
+            found[name] = []
+        elif name and line == "+ )":
+            name = None
+        elif name:
+            moment, level = line[2:].split()
+            found[name].append((float(moment), supply if level == "{vddd}" else float(level)))
+    return found
+
+
+def pwl_level(points, moment):
+    """The level of a PWL source at a moment, between its points."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return points[-1][1]

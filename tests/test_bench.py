@@ -4,6 +4,8 @@ import re
 
 import pytest
 
+from conftest import pwl_level, pwl_sources
+
 from bocsizer import banks, bench, netlist, post
 
 MODELS = [".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".temp 27",
@@ -18,28 +20,7 @@ SECOND_STEP = 0.10
 
 
 def sources(deck):
-    """Each PWL source's points, by source name."""
-    found = {}
-    name = None
-    for line in deck.splitlines():
-        opened = re.match(r"(V\w+) \w+ 0 pwl\($", line)
-        if opened:
-            name = opened.group(1)
-            found[name] = []
-        elif name and line == "+ )":
-            name = None
-        elif name:
-            time, level = line[2:].split()
-            found[name].append((float(time), SUPPLY if level == "{vddd}" else float(level)))
-    return found
-
-
-def level_at(points, time):
-    """The level of a PWL source at time, between its points."""
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
+    return pwl_sources(deck, SUPPLY)
 
 
 def rising_edges(points):
@@ -78,10 +59,10 @@ def test_sources_shift_each_code_before_its_window(real_design):
     for code in banks.CCODES:
         start = timing.slot_start(code)
         edges = [t for t in clocks if start <= t < start + timing.slot]
-        bits = [int(level_at(data, t) > SUPPLY / 2) for t in edges]
+        bits = [int(pwl_level(data, t) > SUPPLY / 2) for t in edges]
         assert bits == banks.scan_word(code, banks.DEFAULT_RCODE), f"slot {code}"
         assert edges[-1] < updates[code] < start + timing.window_start
-        assert level_at(update, start + timing.window_start) == 0
+        assert pwl_level(update, start + timing.window_start) == 0
     print(f"checked {len(clocks)} clock edges and {len(updates)} updates")
 
 

@@ -5,6 +5,8 @@ import time
 
 import pytest
 
+from conftest import pwl_level, pwl_sources
+
 from bocsizer import banks, bench, control, netlist, post
 
 SLOW_HOT = [".lib cornerMOSlv.lib mos_ss", ".temp 100", ".param vdd=3.42", ".param vddd=1.08"]
@@ -12,27 +14,7 @@ SUPPLY = 1.08
 
 
 def sources(deck):
-    """Each PWL source's points, by source name."""
-    found = {}
-    name = None
-    for line in deck.splitlines():
-        opened = re.match(r"(V\w+) \w+ 0 pwl\($", line)
-        if opened:
-            name = opened.group(1)
-            found[name] = []
-        elif name and line == "+ )":
-            name = None
-        elif name:
-            moment, level = line[2:].split()
-            found[name].append((float(moment), SUPPLY if level == "{vddd}" else float(level)))
-    return found
-
-
-def level_at(points, moment):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= moment <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
-    return points[-1][1]
+    return pwl_sources(deck, SUPPLY)
 
 
 def edges(points, rising=True):
@@ -71,7 +53,7 @@ def test_pattern_shifts_latches_holds_and_resets(real_design):
     shifts = [clocks[k:k + 10] for k in range(0, 40, 10)]
     word = banks.scan_word(*bench.SCAN_CODE)
     other = banks.scan_word(*bench.complement(bench.SCAN_CODE))
-    words = [[int(level_at(data, t) > SUPPLY / 2) for t in shift] for shift in shifts]
+    words = [[int(pwl_level(data, t) > SUPPLY / 2) for t in shift] for shift in shifts]
     print("\n".join("".join(map(str, bits)) for bits in words))
     assert words == [word, other, word, [0] * 10]
     assert all(a != b for a, b in zip(word, other))
