@@ -3,7 +3,7 @@
 PYTHON ?= python3
 RECORD := design/twdriver.toml
 CELLS := twd_cbank twd_rbank twd_cell twd_scan twd_decoder
-BENCHES := cbank ac scan
+BENCHES := cbank ac scan drive
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 

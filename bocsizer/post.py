@@ -280,7 +280,59 @@ def scan(data, record):
         show(name, value)
 
 
-POSTS = {"cbank": (cbank, bench.CBANK_DATA), "ac": (ac, bench.AC_DATA), "scan": (scan, bench.SCAN_DATA)}
+def rise_ns(times, levels, supply):
+    """10 % to 90 % time of the last rise of a waveform that ends above 90 % of supply."""
+    if len(times) != len(levels) or len(times) < 2:
+        raise BenchError(f"{len(times)} times against {len(levels)} levels")
+    low, high = GATE_LOW * supply, GATE_HIGH * supply
+    if levels[-1] < high:
+        raise BenchError(f"the line ends at {levels[-1]:.3f} V, below {high:.3f} V")
+
+    # Find the last upward crossing of each threshold
+    def crossing(threshold):
+        found = None
+        for k in range(1, len(times)):
+            if levels[k - 1] < threshold <= levels[k]:
+                share = (threshold - levels[k - 1]) / (levels[k] - levels[k - 1])
+                found = times[k - 1] + share * (times[k] - times[k - 1])
+        if found is None:
+            raise BenchError(f"the line never rises through {threshold:.3f} V")
+        return found
+
+    start = crossing(low)
+    return (crossing(high) - start) * 1e9
+
+
+def drive_figures(rows, record):
+    """Each gate line's rise, the slowest, and the count of lines that rose."""
+    _, outputs = bench.decoder_ports(record)
+    times = [row["time"] for row in rows]
+    supply = rows[-1]["vddd"]
+    if supply <= 0:
+        raise BenchError(f"VDDD reads {supply} V")
+    rises = []
+    for name in outputs:
+        try:
+            rises.append((name, rise_ns(times, [row[name] for row in rows], supply)))
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
+    slowest = max(rises, key=lambda item: item[1])
+    figures = [("rise_max_ns", slowest[1]), ("slowest_line", slowest[0]), ("lines_checked", len(rises))]
+    return figures + [(f"rise_{name}_ns", value) for name, value in rises]
+
+
+def drive(data, record):
+    _, outputs = bench.decoder_ports(record)
+    rows = read_table(data, ["time", "vddd"] + outputs)
+    for name, value in drive_figures(rows, record):
+        if name == "slowest_line":
+            print(f"drive: the slowest line is {value}")
+        else:
+            show(name, value)
+
+
+POSTS = {"cbank": (cbank, bench.CBANK_DATA), "ac": (ac, bench.AC_DATA), "scan": (scan, bench.SCAN_DATA),
+         "drive": (drive, bench.DRIVE_DATA)}
 
 
 def main(argv=None):

@@ -103,7 +103,7 @@ Cases of the review of the control-cell change
    * - C-1
      - The control path of the delivered block was in no extracted bench. A wrong buffer input or two swapped lines in the wiring of ``twd_top`` is clean in LVS and passes every row, and a driver of inverter size rises in 4.98 ns into the r4 line at slow_hot.
      - A control-path bench on the extracted ``twd_top`` sets the latches to walking-one and walking-zero codes, compares all 21 gate lines with the code map at the farthest bank, and holds the slowest line's rise after an update to 1 ns.
-     - Waits for ``twd_core`` and ``twd_top``. The rows control_path, control_coverage and control_rise stand in ``signoff/pending``. The drivers are sized now. ``logic.driver_stages`` sizes each from its line's full load, and ``tests/test_decoder.py`` runs the ``twd_decoder`` schematic at slow_hot with each output on its real switch gates and a 200 fF bus estimate. Every output rose from 10 % to 90 % in 474 ps to 583 ps, and g0's 581 ps lies within 0.8 to 1.4 times the hand figure C V / I of 494 ps. The rise on the extracted lines of ``twd_top`` is not measured yet.
+     - Waits for ``twd_core`` and ``twd_top``. The rows control_path, control_coverage and control_rise stand in ``signoff/pending``. The drivers are sized now. ``logic.driver_stages`` sizes each from its line's full load, and the bench ``drive`` steps every input of the extracted ``twd_decoder`` with each output on its real switch gates in every bank and a 200 fF bus estimate. The project's rows decoder_rise (at most 1 ns) and decoder_lines (21 lines) hold it at every corner, and the slowest line rose from 10 % to 90 % in 594 ps at slow_hot. On the schematic, g0's 581 ps lies within 0.8 to 1.4 times the hand figure C V / I of 494 ps (``tests/test_decoder.py``). The rise on the drawn lines of ``twd_top``, after an update through ``sle``, is not measured yet.
    * - C-2
      - The rated input level was printed with no limit, so a source set to 0.5 V open-circuit would give the amplifier 0.25 Vppd and pass.
      - ``rlm64.vin_vppd`` is held to 0.495 Vppd to 0.505 Vppd, and the ``mc`` and ``eye100`` benches print and hold the same figure.

@@ -5,7 +5,7 @@ import time
 import pytest
 from conftest import ROOT, run_ngspice
 
-from bocsizer import banks, control, design, device, logic, netlist, post
+from bocsizer import banks, bench, control, design, device, logic, netlist, post
 
 SIDE_INPUTS = ("c0", "k0", "k1", "k2", "k3", "k4")
 XSPICE = "twd_decoder_xspice"
@@ -19,12 +19,6 @@ XSPICE = "twd_decoder_xspice"
 # of 2 in C or I either way.
 HAND_RATIO = (0.8, 1.4)
 RISE_LIMIT_NS = 1.0
-
-# Step the inputs high at 0.1 ns and run past the logic delay and the slowest rise allowed
-STEP_NS = 0.1
-EDGE_NS = 0.02
-STOP_NS = 3.0
-TIME_STEP_PS = 5
 
 
 def slow_hot():
@@ -108,47 +102,6 @@ def hand_ratio(rise, hand):
     return ratio
 
 
-def loads(record):
-    """Each line's switch gates as sg13_lv_nmos instances of the bank sizes, and the bus as a capacitor."""
-    banks_a_side = 2 * record.amplifier.stages
-    replica = record.cell.q2_nx // record.amplifier.replica_nx
-    switches = {}
-    for unit in banks.cbank_units(record):
-        switches[f"g{unit.index}"] = (unit.switch_w_um, unit.switch_l_um, 1, banks_a_side)
-    for branch in banks.rbank_branches(record):
-        switches[f"r{branch.bit}"] = (branch.switch_w_um, branch.switch_l_um, branch.fingers, banks_a_side + replica)
-    bus_ff = record.logic.bus_um * record.logic.wire_ff_per_um
-    lines = []
-    for name, (w, length, fingers, count) in switches.items():
-        lines.append(f"Xload_{name} 0 {name} 0 0 sg13_lv_nmos w={netlist.microns(w)} l={netlist.microns(length)} "
-                     f"ng={fingers} m={count}")
-        lines.append(f"Cbus_{name} {name} 0 {bus_ff:g}f")
-    return lines
-
-
-def rise_ns(times, levels, supply):
-    """10 % to 90 % time of the last rise of a waveform that ends above 90 % of supply."""
-    if len(times) != len(levels) or len(times) < 2:
-        raise ValueError(f"{len(times)} times against {len(levels)} levels")
-    low, high = post.GATE_LOW * supply, post.GATE_HIGH * supply
-    if levels[-1] < high:
-        raise ValueError(f"the line ends at {levels[-1]:.3f} V, below {high:.3f} V")
-
-    # Find the last upward crossing of each threshold
-    def crossing(threshold):
-        found = None
-        for k in range(1, len(times)):
-            if levels[k - 1] < threshold <= levels[k]:
-                share = (threshold - levels[k - 1]) / (levels[k] - levels[k - 1])
-                found = times[k - 1] + share * (times[k] - times[k - 1])
-        if found is None:
-            raise ValueError(f"the line never rises through {threshold:.3f} V")
-        return found
-
-    start = crossing(low)
-    return (crossing(high) - start) * 1e9
-
-
 # Logic at the 16 inputs of c1 to c4
 
 def test_side_inputs_go_both_ways_and_differ(real_design):
@@ -197,43 +150,31 @@ def test_decoder_matches_xspice_at_every_input(real_design, tmp_path):
 def rises(tmp_path_factory):
     record = design.load(ROOT / "design" / "twdriver.toml")
     corner = slow_hot()
-    inputs, outputs = ports(record)
     folder = tmp_path_factory.mktemp("rise")
     (folder / "twd_decoder.spice").write_text(netlist.twd_decoder(record))
 
-    # Step every input high, so that all 21 lines rise
-    edge = f"pwl(0 0 {STEP_NS}n 0 {STEP_NS + EDGE_NS}n {{vddd}})"
-    lines = ["* twd_decoder lines rising into their full loads", device.corner_header(corner).strip(),
-             ".include twd_decoder.spice", "Vvddd vddd 0 {vddd}"]
-    lines += [f"V{name} {name} 0 {edge}" for name in inputs]
-    lines.append(f"Xdecoder {' '.join(inputs + outputs)} vddd 0 twd_decoder")
-    lines += loads(record)
-    lines += [".control", "set num_threads=1", f"tran {TIME_STEP_PS}p {STOP_NS}n 0 {TIME_STEP_PS}p",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata lines.dat {' '.join(outputs)}", ".endc", ".end"]
-
+    # Run the drive bench on the schematic at slow_hot
+    deck = bench.drive(record).splitlines()
+    deck = [deck[0], device.corner_header(corner).strip(), ".include twd_decoder.spice", *deck[1:]]
     began = time.monotonic()
-    run_ngspice(folder, "\n".join(lines) + "\n")
-    print(f"transient of {STOP_NS} ns in {time.monotonic() - began:.1f} s")
-
-    # Read the waveforms
-    rows = [line.split() for line in (folder / "lines.dat").read_text().splitlines() if line.strip()]
-    header = rows[0]
-    if header[1:] != outputs:
-        pytest.fail(f"lines.dat holds {header[1:]}")
-    columns = list(zip(*[[float(word) for word in row] for row in rows[1:]]))
+    run_ngspice(folder, "\n".join(deck) + "\n")
+    print(f"transient of {bench.DRIVE_TIMING.stop * 1e9:g} ns in {time.monotonic() - began:.1f} s")
 
     # Keep a line's reading error for its own test, so that the other lines still report
+    _, outputs = ports(record)
+    rows = post.read_table(folder / bench.DRIVE_DATA, ["time", "vddd"] + outputs)
+    times = [row["time"] for row in rows]
     found = {}
-    for k, name in enumerate(outputs):
+    for name in outputs:
         try:
-            found[name] = rise_ns(columns[0], columns[1 + k], corner.vddd)
-        except ValueError as error:
+            found[name] = post.rise_ns(times, [row[name] for row in rows], corner.vddd)
+        except post.BenchError as error:
             found[name] = error
     return record, found
 
 
 def rise_of(found, output):
-    if isinstance(found[output], ValueError):
+    if isinstance(found[output], post.BenchError):
         pytest.fail(f"{output}: {found[output]}")
     return found[output]
 
@@ -264,13 +205,13 @@ def test_every_line_rises_within_1_ns(rises, output):
 
 def test_rise_of_a_ramp():
     times = [0, 1e-9, 2e-9, 3e-9]
-    assert rise_ns(times, [0, 0, 1.0, 1.0], 1.0) == pytest.approx(0.8)
+    assert post.rise_ns(times, [0, 0, 1.0, 1.0], 1.0) == pytest.approx(0.8)
 
 
 def test_rise_takes_the_last_edge():
     times = [k * 1e-10 for k in range(8)]
     levels = [0, 0.5, 0, 0, 0.2, 0.6, 1.0, 1.0]
-    assert rise_ns(times, levels, 1.0) == pytest.approx(0.575 - 0.35)
+    assert post.rise_ns(times, levels, 1.0) == pytest.approx(0.575 - 0.35)
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -280,8 +221,8 @@ def test_rise_takes_the_last_edge():
     ([0, 1.0, 1.0], "4 times against 3 levels"),
 ])
 def test_rise_of_a_line_that_does_not_settle_high_fails(levels, message):
-    with pytest.raises(ValueError, match=message):
-        rise_ns([0, 1e-9, 2e-9, 3e-9], levels, 1.0)
+    with pytest.raises(post.BenchError, match=message):
+        post.rise_ns([0, 1e-9, 2e-9, 3e-9], levels, 1.0)
 
 
 # Comparison and band

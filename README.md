@@ -2,7 +2,7 @@
 
 bocsizer sizes the front end of optical-modulator drivers on IHP SG13G2. Its first design is twdriver, a differential distributed amplifier for a segmented Mach-Zehnder modulator. Each stage of twdriver is a pseudo-differential pair of degenerated cascodes, and each emitter is degenerated to ground by a tunable network of a C bank and an R bank. A scan chain loads the two 5-bit codes `ccode` and `rcode`.
 
-This release holds the two tuning-bank cells, the amplifier's unit cell, the scan chain and decoder as transistor-level cells (with XSPICE models and Verilog of the same control path as references), the C bank bench, the scan bench, the amplifier's AC bench, and the sizing tool that predicts the amplifier's gain and bandwidth. The whole core, the top cell that places the control beside it, and the large-signal benches come next, and `signoff/pending` lists each of them.
+This release holds the two tuning-bank cells, the amplifier's unit cell, the scan chain and decoder as transistor-level cells (with XSPICE models and Verilog of the same control path as references), the C bank bench, the scan and drive benches of the control cells, the amplifier's AC bench, and the sizing tool that predicts the amplifier's gain and bandwidth. The whole core, the top cell that places the control beside it, and the large-signal benches come next, and `signoff/pending` lists each of them.
 
 ## The tuning banks
 
@@ -93,15 +93,17 @@ Each of the 21 outputs ends in a tapered chain of inverters with an even count o
 
 | Lines | Stages, in unit inverters | Full load | Rise at slow_hot |
 |---|---|---|---|
-| `g0` to `g14` | 2, 5 | 276 fF | 581 ps to 583 ps |
-| `g15` | 2, 5 | 238 fF | 502 ps |
-| `r0` | 2, 5 | 251 fF | 528 ps |
-| `r1` | 2, 6 | 301 fF | 533 ps |
-| `r2` | 3, 8 | 402 fF | 504 ps |
-| `r3` | 3, 11 | 604 fF | 521 ps |
-| `r4` | 2, 4, 9, 19 | 1009 fF | 474 ps |
+| `g0` to `g14` | 2, 5 | 276 fF | 588 ps to 594 ps |
+| `g15` | 2, 5 | 238 fF | 510 ps |
+| `r0` | 2, 5 | 251 fF | 535 ps |
+| `r1` | 2, 6 | 301 fF | 538 ps |
+| `r2` | 3, 8 | 402 fF | 509 ps |
+| `r3` | 3, 11 | 604 fF | 526 ps |
+| `r4` | 2, 4, 9, 19 | 1009 fF | 477 ps |
 
-The rise is from 10 % to 90 % of VDDD on the `twd_decoder` schematic, with each output on its real switch gates and an ideal capacitor for the bus, from one transient of `tests/test_decoder.py`. For `g0` it is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
+The rises are from the bench `drive` on the extracted `twd_decoder`, in the run `signoff sim signoff/twdriver.toml drive -j 3`. The bench steps every input high at once, so that all 21 lines rise, with each line on its real switch gates in every bank and an ideal 200 fF capacitor for the bus. `python3 -m bocsizer.post drive` reads each line's rise from 10 % to 90 % of VDDD and prints `rise_max_ns`, the slowest, with `lines_checked`, the count of lines read, and each line's `rise_NAME_ns`. The project's own rows decoder_rise (at most 1 ns) and decoder_lines (at least 21) hold them at every corner. The slowest line rose in 394 ps at tt and 260 ps at fast_cold.
+
+`tests/test_decoder.py` runs the same deck on the schematic at slow_hot, where `g0` rose in 581 ps. That is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises, and the test holds the ratio between 0.8 and 1.4. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
 
 ## Set-up
 
@@ -336,6 +338,7 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
 | the same transient on the schematic | 11.6 s of one thread at tt |
 | one scan run, 100 ns on the extracted `twd_scan` | 73 s at tt, 63 s at slow_hot and 80 s at fast_cold, of one thread each with four runs sharing the machine |
+| one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
 | drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
 | one agreement run, the tool and the extracted ac bench at the default code | 5 s at tt, 73 s at slow_hot and 85 s at fast_cold, of one thread each in a CI run, the tool's part under 1 s |
 | a whole CI run on a clean clone, held to 2 cores by `taskset -c 0,1` | 755 s, of which the spec check took 520 s and the faults check 177 s |
