@@ -195,7 +195,7 @@ def scan(design):
         instances.append(Instance(f"{name}A", sized(library, design, first), (net_in, inner) + SUPPLIES))
         instances.append(Instance(f"{name}B", sized(library, design, second), (inner, net_out) + SUPPLIES))
 
-    # Chain the flip-flops from sdi, each with its update latch; reset drives a bit to its default
+    # Chain the flip-flops from sdi, each with its update latch, and reset each bit to its default
     data = "sdi"
     for name in banks.SCAN_CHAIN:
         set_net, reset_net = ("rst", "gnd") if default[name] else ("gnd", "rst")

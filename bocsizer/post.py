@@ -260,7 +260,7 @@ def scan_figures(rows, timing=bench.CHAIN_TIMING):
         if supply <= 0:
             raise BenchError(f"VDDD reads {supply} V at sample {index}")
 
-        # Read each bit on both chains; the reference must also match the pattern
+        # Read each bit on both chains, and the reference against the pattern
         for signal, bit in bits.items():
             checked += 1
             dut, ref = row[f"dut_{signal}"], row[f"ref_{signal}"]

@@ -129,6 +129,8 @@ Sign-off also plants each fault of `tests/faults/` in a copy of the project, reb
 | Fault | What the patch does | Row that must fail |
 |---|---|---|
 | `swapped_decoder` | swaps thermometer outputs 3 and 4 in the decoder's table | cbank_monotonic |
+| `scan_reset_default` | resets scan bit `c0` to 1 instead of its default 0, in both the flip-flop and the latch | scan_errors |
+| `weak_r4_driver` | gives the `r4` line a driver of 2 and 6 unit inverters, as `r1` has, in place of 2, 4, 9 and 19 | decoder_rise |
 
 CI runs `.ci/run`, which builds from source, runs the tests, runs the sign-off whole, prints `signoff/pending`, and fails when the sign-off fails.
 
