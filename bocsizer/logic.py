@@ -36,7 +36,7 @@ class Instance:
 
 @dataclass(frozen=True)
 class Cell:
-    """A cell of transistors or of instances of other cells; the supplies end every port list."""
+    """A cell of transistors or of instances of other cells, with the supplies last among its ports."""
     name: str
     ports: tuple
     transistors: tuple = ()
