@@ -343,7 +343,7 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
 | drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
 | one agreement run, the tool and the extracted ac bench at the default code | 5 s at tt, 73 s at slow_hot and 85 s at fast_cold, of one thread each in a CI run, the tool's part under 1 s |
-| a whole CI run on a clean clone, held to 2 cores by `taskset -c 0,1` | 755 s, of which the spec check took 520 s and the faults check 177 s |
+| a whole CI run on a clean clone of e766edd, held to 2 cores by `taskset -c 0,1` | 728 s, of which the tests took 79 s, the spec check 419 s and the faults check, three faults, 199 s |
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
