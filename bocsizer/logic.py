@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from bocsizer import banks
+from bocsizer.design import replica_ratio
 
 SUPPLIES = ("vddd", "gnd")
 NMOS = "sg13_lv_nmos"
@@ -293,10 +294,16 @@ def literal(name, bit):
     return f"{name}_p" if bit == "1" else f"{name}_n"
 
 
+def decoder_ports(design):
+    """The decoder's inputs, c0 to c4 and k0 to k4, and its gate lines, g0 to g15 and r0 to r4."""
+    inputs = [f"c{k}" for k in range(5)] + [f"k{k}" for k in range(design.rbank.bits)]
+    lines = [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(design.rbank.bits)]
+    return inputs, lines
+
+
 def decoder(design):
     library = gates(design)
-    outputs = [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(design.rbank.bits)]
-    inputs = [f"c{k}" for k in range(5)] + [f"k{k}" for k in range(design.rbank.bits)]
+    inputs, outputs = decoder_ports(design)
     ports = tuple(inputs + outputs) + SUPPLIES
     logic = Netlist()
 
@@ -308,23 +315,23 @@ def decoder(design):
     # Form each thermometer output as a sum of products from the table
     sources = {}
     for output, function in enumerate(output_functions()):
+        line = f"g{design.cbank.fill_order[output]}"
         if function in ("low", "high"):
-            sources[design.cbank.fill_order[output]] = "gnd" if function == "low" else "vddd"
+            sources[line] = "gnd" if function == "low" else "vddd"
             continue
         products = []
         for implicant in function:
             literals = [literal(name, bit) for name, bit in zip(DECODER_INPUTS, implicant) if bit != "-"]
             products.append(logic.tree("twd_nand2", literals, "p"))
-        sources[design.cbank.fill_order[output]] = logic.tree("twd_nor2", products, "s")
-    sources[banks.SMALL_UNIT] = "c0_p"
+        sources[line] = logic.tree("twd_nor2", products, "s")
+    sources[f"g{banks.SMALL_UNIT}"] = "c0_p"
     for bit in range(design.rbank.bits):
         sources[f"r{bit}"] = f"k{bit}_p"
 
     # Drive each gate line through its tapered inverters
     for output in outputs:
-        source = sources[int(output[1:])] if output.startswith("g") else sources[output]
         stages = driver_stages(design, output)
-        net = source
+        net = sources[output]
         for k, scale in enumerate(stages):
             cell = sized(library, design, scale)
             out = output if k == len(stages) - 1 else f"{output}_d{k}"
@@ -359,21 +366,23 @@ def schematic(library, top):
     return lines[:-1]
 
 
-def transistor_count(library, top):
-    return len(library.flat(top))
-
-
 # Gate drivers
+
+def line_switches(design):
+    """Each gate line's switch as width, length and fingers, and how many banks the line drives."""
+    banks_a_side = 2 * design.amplifier.stages
+    switches = {}
+    for unit in banks.cbank_units(design):
+        switches[f"g{unit.index}"] = (unit.switch_w_um, unit.switch_l_um, 1, banks_a_side)
+    for branch in banks.rbank_branches(design):
+        switches[f"r{branch.bit}"] = (branch.switch_w_um, branch.switch_l_um, branch.fingers,
+                                      banks_a_side + replica_ratio(design))
+    return switches
+
 
 def switch_loads(design):
     """Switch gate width on each gate line in um, over every bank that the line drives."""
-    banks_a_side = 2 * design.amplifier.stages
-    replica = design.cell.q2_nx // design.amplifier.replica_nx
-    loads = {f"g{k}": banks_a_side * design.cbank.switch_w_um for k in range(banks.THERMOMETER_OUTPUTS)}
-    loads[f"g{banks.SMALL_UNIT}"] = banks_a_side * design.cbank.small_switch_w_um
-    for branch in banks.rbank_branches(design):
-        loads[f"r{branch.bit}"] = (banks_a_side + replica) * branch.switch_w_um
-    return loads
+    return {line: w * count for line, (w, _, _, count) in line_switches(design).items()}
 
 
 def load_ff(design, output):

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from bocsizer import banks, bench, design
+from bocsizer import banks, bench, design, logic
 
 # Read a gate as high above 90 % of VDDD and low below 10 %; anything between is no code.
 GATE_HIGH = 0.9
@@ -305,7 +305,7 @@ def rise_ns(times, levels, supply):
 
 def drive_figures(rows, record):
     """Each gate line's rise, the slowest, and the count of lines that rose."""
-    _, outputs = bench.decoder_ports(record)
+    _, outputs = logic.decoder_ports(record)
     times = [row["time"] for row in rows]
     supply = rows[-1]["vddd"]
     if supply <= 0:
@@ -322,7 +322,7 @@ def drive_figures(rows, record):
 
 
 def drive(data, record):
-    _, outputs = bench.decoder_ports(record)
+    _, outputs = logic.decoder_ports(record)
     rows = read_table(data, ["time", "vddd"] + outputs)
     for name, value in drive_figures(rows, record):
         if name == "slowest_line":

@@ -26,12 +26,6 @@ def slow_hot():
     return corners["slow_hot"]
 
 
-def ports(record):
-    inputs = [f"c{k}" for k in range(5)] + [f"k{k}" for k in range(record.rbank.bits)]
-    outputs = [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(record.rbank.bits)]
-    return inputs, outputs
-
-
 def side_level(step, index):
     """The side inputs as six shifted square waves of period 6, so each goes both ways and no two agree."""
     return int((step + index) % 6 < 3)
@@ -39,7 +33,7 @@ def side_level(step, index):
 
 def xspice_decoder(record):
     """The XSPICE decoder of the control path, between analog inputs and outputs at VDDD."""
-    inputs, outputs = ports(record)
+    inputs, outputs = logic.decoder_ports(record)
     lines = [f".subckt {XSPICE} {' '.join(inputs + outputs)}"]
     lines.append(f"ainputs [{' '.join(inputs)}] [{' '.join('d' + name for name in inputs)}] scan_in")
     lines += control.decoder(record)
@@ -61,7 +55,7 @@ def expected_outputs(step, record):
     ccode = 2 * step + bits["c0"]
     gates = banks.gate_levels(record, ccode)
     resistor_gates = tuple(bits[f"k{k}"] for k in range(record.rbank.bits))
-    return dict(zip(ports(record)[1], gates + resistor_gates))
+    return dict(zip(logic.decoder_ports(record)[1], gates + resistor_gates))
 
 
 def read_levels(output, names):
@@ -85,7 +79,7 @@ def mismatches(levels, record, supply):
     found = []
     for step in range(16):
         expected = expected_outputs(step, record)
-        for name in ports(record)[1]:
+        for name in logic.decoder_ports(record)[1]:
             volts = levels[(step, name)]
             transistor, xspice = (post.gate_bit(level, supply) for level in volts)
             if transistor is None or transistor != xspice or xspice != expected[name]:
@@ -114,7 +108,7 @@ def test_side_inputs_go_both_ways_and_differ(real_design):
 
 def test_decoder_matches_xspice_at_every_input(real_design, tmp_path):
     corner = slow_hot()
-    inputs, outputs = ports(real_design)
+    inputs, outputs = logic.decoder_ports(real_design)
     (tmp_path / "twd_decoder.spice").write_text(netlist.twd_decoder(real_design))
     lines = ["* twd_decoder against the XSPICE decoder by operating points", device.corner_header(corner).strip(),
              ".include twd_decoder.spice", "Vvddd vddd 0 {vddd}"]
@@ -161,7 +155,7 @@ def rises(tmp_path_factory):
     print(f"transient of {bench.DRIVE_TIMING.stop * 1e9:g} ns in {time.monotonic() - began:.1f} s")
 
     # Keep a line's reading error for its own test, so that the other lines still report
-    _, outputs = ports(record)
+    _, outputs = logic.decoder_ports(record)
     rows = post.read_table(folder / bench.DRIVE_DATA, ["time", "vddd"] + outputs)
     times = [row["time"] for row in rows]
     found = {}
@@ -263,7 +257,7 @@ def test_xspice_low_against_transistor_high_is_found(real_design):
 
 
 def test_missing_or_garbled_level_fails(real_design):
-    names = ports(real_design)[1]
+    names = logic.decoder_ports(real_design)[1]
     output = "\n".join(f"level {step} {name} 1.08 1.08" for step in range(16) for name in names)
     assert len(read_levels(output, names)) == 16 * len(names)
     with pytest.raises(ValueError, match=r"no level for \[\(15, 'r4'\)\]"):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from bocsizer import bench, post
+from bocsizer import bench, logic, post
 
 SUPPLY = 1.08
 TIMES = [k * 1e-10 for k in range(12)]
@@ -14,7 +14,7 @@ def ramp(start, length):
 
 
 def rows(record, lengths):
-    _, outputs = bench.decoder_ports(record)
+    _, outputs = logic.decoder_ports(record)
     waves = {name: ramp(1, lengths.get(name, 2)) for name in outputs}
     return [dict(time=t, vddd=SUPPLY, **{name: waves[name][k] for name in outputs}) for k, t in enumerate(TIMES)]
 
@@ -63,7 +63,7 @@ def test_no_supply_fails(real_design):
 
 
 def test_missing_line_column_fails(real_design, tmp_path):
-    _, outputs = bench.decoder_ports(real_design)
+    _, outputs = logic.decoder_ports(real_design)
     path = tmp_path / bench.DRIVE_DATA
     header = ["time", "vddd"] + outputs[:-1]
     path.write_text(" ".join(header) + "\n" + " ".join("0" for _ in header) + "\n")
@@ -72,7 +72,7 @@ def test_missing_line_column_fails(real_design, tmp_path):
 
 
 def test_garbled_line_fails(real_design, tmp_path):
-    _, outputs = bench.decoder_ports(real_design)
+    _, outputs = logic.decoder_ports(real_design)
     path = tmp_path / bench.DRIVE_DATA
     header = ["time", "vddd"] + outputs
     path.write_text(" ".join(header) + "\n" + " ".join(["0"] * (len(header) - 1) + ["1.0V"]) + "\n")
@@ -82,7 +82,7 @@ def test_garbled_line_fails(real_design, tmp_path):
 
 def test_deck_loads_every_line_and_steps_every_input(real_design):
     deck = bench.drive(real_design)
-    inputs, outputs = bench.decoder_ports(real_design)
+    inputs, outputs = logic.decoder_ports(real_design)
     for name in outputs:
         assert f"Xload_{name} 0 {name} 0 0 sg13_lv_nmos" in deck
         assert f"Cbus_{name} {name} 0 200f" in deck
