@@ -8,16 +8,20 @@ from bocsizer.design import RPPD_MIN_L_UM, replica_ratio
 BENCHES = ("cbank", "ac", "scan", "drive")
 
 
+# Allow the gate lines 3.5 ns from the update to the window. After extraction at slow_hot a change
+# that flips c1 to c4 together glitched lines that stay high for about 1 ns, and the last one
+# settled 2.5 ns after the update.
 @dataclass(frozen=True)
 class ScanTiming:
-    """Times in seconds of one code slot: shift, update, then measure."""
-    clock_period: float = 200e-12
+    """Times in seconds of one code slot: shift, update, let the gate lines settle, then read them."""
+    clock_period: float = 100e-12
     edge: float = 10e-12
     first_slot: float = 1e-9
-    update_start: float = 2.1e-9
-    update_end: float = 2.3e-9
-    window_start: float = 2.5e-9
-    slot: float = 3.5e-9
+    update_start: float = 1.1e-9
+    update_end: float = 1.3e-9
+    window_start: float = 4.6e-9
+    slot: float = 5.1e-9
+    max_step: float = 50e-12
 
     def slot_start(self, index):
         return self.first_slot + index * self.slot
@@ -25,8 +29,7 @@ class ScanTiming:
 
 @dataclass(frozen=True)
 class Tones:
-    """Small sines on the C bank's top plate; a window holds whole periods of both."""
-    amplitude_v: float = 0.01
+    """Frequencies at which the AC analyses read the C bank."""
     low_hz: float = 10e9
     high_hz: float = 70e9
 
@@ -34,6 +37,8 @@ class Tones:
 TIMING = ScanTiming()
 TONES = Tones()
 CBANK_DATA = "cbank.dat"
+
+CONTROL = "Xcontrol"
 
 
 def number(value):
@@ -76,77 +81,105 @@ def scan_sources(words, timing=TIMING):
             + pwl("Vsle", "sle", update) + ["Vsrst srst 0 0"])
 
 
-def window_loop(codes, rcode, timing, tones, data):
-    """Control lines that reduce each slot's window to one row of the data file."""
-    gates = [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(5)]
-    plates = [f"cb{k}" for k in range(16)]
-    count = len(codes)
+def cbank_gates(design):
+    _, outputs = logic.decoder_ports(design)
+    return outputs
+
+
+def cbank_columns(design):
+    """Columns of the cbank bench's data file, in the order the deck writes them."""
+    gates = cbank_gates(design)
+    columns = ["ccode", "rcode", "supply", "c_low_ff", "c_high_ff"]
+    columns += [f"plate_cb{k}" for k in range(16)] + [f"held_{gate}" for gate in gates]
+    for gate in gates:
+        columns += [f"least_{gate}", f"greatest_{gate}", f"ref_least_{gate}", f"ref_greatest_{gate}",
+                    f"settle_{gate}_ns"]
+    return columns
+
+
+def window_loop(design, count, timing):
+    """Control lines that reduce each slot's window of the transient to one row."""
+    gates = cbank_gates(design)
     window = timing.slot - timing.window_start
-    low_w = f"2*pi*{number(tones.low_hz)}"
-    high_w = f"2*pi*{number(tones.high_hz)}"
-    vectors = (["ccode", "rcode", "c_low_ff", "c_high_ff", "supply"] + [f"gate_{g}" for g in gates]
-               + [f"plate_{p}" for p in plates])
-    lines = [f"compose ccode values {' '.join(str(c) for c in codes)}"]
-    lines += [f"let {name} = vector({count})" for name in vectors[1:]]
+    lines = [f"let {name} = vector({count})" for name in cbank_columns(design)[2:]]
 
-    # Correlate the top current with each tone; the bank draws the negative of the source's current
-    lines += [
-        f"let bank_current = -i(Vtone_low)",
-        f"let current_low = bank_current * cos({low_w} * time)",
-        f"let current_high = bank_current * cos({high_w} * time)",
-    ]
-    for plate in plates:
-        lines.append(f"let sine_{plate} = v(xdut.{plate}) * sin({low_w} * time)")
-        lines.append(f"let cosine_{plate} = v(xdut.{plate}) * cos({low_w} * time)")
+    # Mark where each gate line is between its thresholds
+    for gate in gates:
+        lines.append(f"let between_{gate} = (v({gate}) gt 0.1 * v(vddd)) * (v({gate}) lt 0.9 * v(vddd))")
 
-    # Reduce each window
-    scale = f"2 / ({number(tones.amplitude_v)} * {number(window)})"
     lines += [
         "let slot = 0",
         f"while slot < {count}",
-        f"  let begin = {number(timing.first_slot)} + slot * {number(timing.slot)} + {number(timing.window_start)}",
+        f"  let update = {number(timing.first_slot + timing.update_start)} + slot * {number(timing.slot)}",
+        f"  let begin = update + {number(timing.window_start - timing.update_start)}",
         f"  let mask = (time ge begin) * (time lt begin + {number(window)})",
+        f"  let after = (time ge update) * (time lt begin + {number(window)})",
         "  let width = integ(mask)",
-        f"  let rcode[slot] = {rcode}",
-        "  let total = integ(current_low * mask)",
-        f"  let c_low_ff[slot] = 1e15 * total[length(total) - 1] * {scale} / ({low_w})",
-        "  let total = integ(current_high * mask)",
-        f"  let c_high_ff[slot] = 1e15 * total[length(total) - 1] * {scale} / ({high_w})",
         "  let total = integ(v(vddd) * mask)",
         "  let supply[slot] = total[length(total) - 1] / width[length(width) - 1]",
     ]
+
+    # Take each line's extremes over the window on both decoders, pushing the points outside the
+    # window past either extreme, and the drawn line's last time between its thresholds
     for gate in gates:
+        for prefix, node in (("", gate), ("ref_", f"xspice_{gate}")):
+            lines += [
+                f"  let {prefix}least_{gate}[slot] = vecmin(v({node}) * mask + 1e3 * (1 - mask))",
+                f"  let {prefix}greatest_{gate}[slot] = vecmax(v({node}) * mask - 1e3 * (1 - mask))",
+            ]
         lines += [
-            f"  let total = integ(v({gate}) * mask)",
-            f"  let gate_{gate}[slot] = total[length(total) - 1] / width[length(width) - 1]",
-        ]
-    for plate in plates:
-        lines += [
-            f"  let in_phase = integ(sine_{plate} * mask)",
-            f"  let quadrature = integ(cosine_{plate} * mask)",
-            f"  let plate_{plate}[slot] = sqrt(in_phase[length(in_phase) - 1]^2"
-            f" + quadrature[length(quadrature) - 1]^2) * {scale}",
+            f"  let last = vecmax(between_{gate} * after * time)",
+            f"  let settle_{gate}_ns[slot] = 1e9 * (last - update) * (last gt update)",
         ]
     lines += ["  let slot = slot + 1", "end"]
-
-    # Write one row a window
-    lines.append("setplot new")
-    lines += [f"let {name} = tran1.{name}" for name in vectors]
-    lines += ["setscale ccode", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} {' '.join(vectors)}"]
     return lines
 
 
-def cbank(design, codes=tuple(banks.CCODES), rcode=banks.DEFAULT_RCODE, timing=TIMING, tones=TONES):
-    """The cbank bench: each ccode is shifted in through the scan chain, then the bank is measured."""
+def held_analyses(design, codes, tones):
+    """Control lines that hold the chain's latches at each code in turn and read the bank by AC analysis.
+
+    altermod sets each latch's initial state, which the operating point takes, so the circuit is
+    never parsed again. The sweep's three points are the low tone, their mean and the high tone.
+    """
+    gates = cbank_gates(design)
+    plates = [f"cb{k}" for k in range(16)]
+    lines = []
+    for slot, code in enumerate(codes):
+        bits = banks.code_bits(*code)
+        lines += [f"altermod {CONTROL.lower()}:latch_{name} ic={bit}" for name, bit in bits.items()]
+        lines += ["op", "set point = $curplot"]
+        lines += [f"let level_{gate} = v({gate})" for gate in gates]
+
+        # Read the capacitance from the current's quadrature part, and each plate's share of the top
+        lines += [f"ac lin 3 {number(tones.low_hz)} {number(tones.high_hz)}", "set sweep = $curplot",
+                  "let capacitance = real(-imag(i(Vtop)) / (2 * pi * frequency))",
+                  "let low = capacitance[0]", "let high = capacitance[2]"]
+        lines += [f"let share_{plate} = mag(v(xdut.{plate})[0]) / mag(v(top)[0])" for plate in plates]
+
+        # Copy the readings into the row of this code
+        lines.append("setplot $result")
+        lines += [f"let held_{gate}[{slot}] = {{$point}}.level_{gate}" for gate in gates]
+        lines += [f"let c_low_ff[{slot}] = 1e15 * {{$sweep}}.low", f"let c_high_ff[{slot}] = 1e15 * {{$sweep}}.high"]
+        lines += [f"let plate_{plate}[{slot}] = {{$sweep}}.share_{plate}" for plate in plates]
+    return lines
+
+
+def cbank(design, codes=tuple(banks.CCODES), rcodes=None, timing=TIMING, tones=TONES):
+    """The cbank bench: each code pair is shifted in through the scan chain and reaches the bank
+    through the drawn decoder; then the chain's latches are held at each code and the bank read by
+    AC analysis. By default a slot's rcode is its ccode, so that every R bank gate goes both ways."""
     codes = list(codes)
+    rcodes = list(codes if rcodes is None else rcodes)
     if not codes:
         raise ValueError("the cbank bench needs at least one code")
-    words = [banks.scan_word(code, rcode) for code in codes]
-
-    # Start the chain at the first code, not at reset. Leaving the default code turns eight
-    # units off at once, and their bottom plates were still settling 14 ns later.
-    initial = (codes[0], rcode)
+    if len(rcodes) != len(codes):
+        raise ValueError(f"the cbank bench has {len(codes)} ccodes and {len(rcodes)} rcodes")
+    words = [banks.scan_word(code, rcode) for code, rcode in zip(codes, rcodes)]
+    inputs, outputs = logic.decoder_ports(design)
+    reference = [f"xspice_{name}" if name in outputs else name for name in control.ports(design)]
+    columns = cbank_columns(design)
     stop = timing.slot_start(len(codes))
+
     lines = [
         f"* cbank bench of twd_cbank, generated by bocsizer netlist from {design.path.as_posix()}, do not edit",
         "",
@@ -154,24 +187,44 @@ def cbank(design, codes=tuple(banks.CCODES), rcode=banks.DEFAULT_RCODE, timing=T
         "Vvddd vddd 0 {vddd}",
         "Vvcc vcc 0 {vdd}",
         "",
-        "* Drive the top plate with two small tones",
-        f"Vtone_low top tone dc 0 sin(0 {number(tones.amplitude_v)} {number(tones.low_hz)})",
-        f"Vtone_high tone 0 dc 0 sin(0 {number(tones.amplitude_v)} {number(tones.high_hz)})",
+        "* Drive the top plate in the AC analyses",
+        "Vtop top 0 dc 0 ac 1",
         "",
         "* Bank under test",
         "Xdut top 0 " + " ".join(f"g{k}" for k in range(16)) + " twd_cbank",
         "",
-        "* Scan chain and decoder",
-        "Xcontrol " + " ".join(control.ports(design)) + f" {control.SUBCKT}",
-        *control.subcircuit(design, initial),
+        "* Decoder under test, on the reference chain's latch outputs",
+        f"Xdecoder {' '.join(inputs + outputs)} vddd 0 twd_decoder",
+        "",
+        "* Load each line with the rest of its switch gates and the bus estimate",
+        *drive_loads(design, present={f"g{k}": 1 for k in range(16)}),
+        "",
+        "* Scan chain and reference decoder, its gate outputs on nodes of their own",
+        f"{CONTROL} " + " ".join(reference) + f" {control.SUBCKT}",
+        *control.subcircuit(design, (codes[0], rcodes[0])),
         "",
         "* Scan sources",
         *scan_sources(words, timing),
         "",
         ".control",
         "set num_threads=1",
-        f"tran 1p {number(stop)} 0 0.5p",
-        *window_loop(codes, rcode, timing, tones, CBANK_DATA),
+        # Go straight to source stepping in each operating point. The drawn decoder otherwise
+        # spends hundreds of iterations in Newton and gmin stepping first.
+        "option noopiter gminsteps=0",
+        f"tran 1p {number(stop)} 0 {number(timing.max_step)}",
+        *window_loop(design, len(codes), timing),
+        "",
+        "setplot new",
+        "set result = $curplot",
+        f"compose ccode values {' '.join(str(c) for c in codes)}",
+        f"compose rcode values {' '.join(str(r) for r in rcodes)}",
+        *[f"let {name} = tran1.{name}" for name in columns[2:]],
+        *held_analyses(design, list(zip(codes, rcodes)), tones),
+        "",
+        "setscale ccode",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {CBANK_DATA} {' '.join(columns)}",
         ".endc",
         ".end",
     ]
@@ -550,13 +603,15 @@ class DriveTiming:
 DRIVE_TIMING = DriveTiming()
 
 
-def drive_loads(design):
-    """Each gate line's switches in every bank as sg13_lv_nmos instances, and its bus as a capacitor."""
+def drive_loads(design, present=None):
+    """Each gate line's switches in every bank as sg13_lv_nmos instances, and its bus as a capacitor.
+    present maps a line to the banks on it that the deck holds itself, which the load leaves out."""
+    present = present or {}
     bus_ff = design.logic.bus_um * design.logic.wire_ff_per_um
     lines = []
     for name, (w, length, fingers, count) in logic.line_switches(design).items():
         lines.append(f"Xload_{name} 0 {name} 0 0 sg13_lv_nmos w={netlist.microns(w)} l={netlist.microns(length)} "
-                     f"ng={fingers} m={count}")
+                     f"ng={fingers} m={count - present.get(name, 0)}")
         lines.append(f"Cbus_{name} {name} 0 {bus_ff:g}f")
     return lines
 

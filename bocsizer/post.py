@@ -17,11 +17,6 @@ GATE_LOW = 0.1
 PLATE_ENGAGED = 0.15
 PLATE_OPEN = 0.3
 
-CBANK_COLUMNS = (["ccode", "rcode", "c_low_ff", "c_high_ff", "supply"]
-                 + [f"gate_g{k}" for k in range(16)] + [f"gate_r{k}" for k in range(5)]
-                 + [f"plate_cb{k}" for k in range(16)])
-
-
 class BenchError(Exception):
     pass
 
@@ -70,27 +65,88 @@ def gate_bit(level, supply):
     return None
 
 
-def applied_code(row):
-    """The code pair that the gate levels of one window apply, or None where a gate is neither high nor low."""
+def window_bit(row, gate, prefix=""):
+    """A gate line's bit over a settled window: high if its least level is high, low if its greatest is low."""
     supply = row["supply"]
-    if supply <= 0:
-        raise BenchError(f"VDDD reads {supply} V")
-    gates = [gate_bit(row[f"gate_g{k}"], supply) for k in range(16)]
-    resistor_gates = [gate_bit(row[f"gate_r{k}"], supply) for k in range(5)]
-    if None in gates or None in resistor_gates:
+    if gate_bit(row[f"{prefix}least_{gate}"], supply) == 1:
+        return 1
+    if gate_bit(row[f"{prefix}greatest_{gate}"], supply) == 0:
+        return 0
+    return None
+
+
+def applied_code(bits):
+    """The code pair that gate bits g0 to g15 and r0 to r4 apply, or None where a bit is undecided."""
+    gates, resistor_gates = bits[:16], bits[16:]
+    if None in bits:
         return None
     return banks.read_code(gates, resistor_gates)
 
 
-def check_code(rows):
-    """Raise Withheld unless every window applies the code under test."""
+def check_point_code(rows):
+    """Raise Withheld unless the gate levels of every operating point apply the code under test."""
     for slot, row in enumerate(rows):
+        supply = row["supply"]
+        if supply <= 0:
+            raise BenchError(f"VDDD reads {supply} V")
         expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
-        applied = applied_code(row)
+        bits = [gate_bit(row[f"gate_g{k}"], supply) for k in range(16)]
+        bits += [gate_bit(row[f"gate_r{k}"], supply) for k in range(5)]
+        applied = applied_code(bits)
         if applied != expected:
             shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
             raise Withheld(f"window {slot}: the gates apply {shown}, the code under test is "
                            f"ccode {expected[0]} rcode {expected[1]}")
+
+
+def check_code(rows, record):
+    """Raise Withheld unless the drawn decoder's gates apply the code under test in every window
+    of the transient and at every operating point of the AC analyses."""
+    gates = bench.cbank_gates(record)
+    for slot, row in enumerate(rows):
+        if row["supply"] <= 0:
+            raise BenchError(f"VDDD reads {row['supply']} V")
+        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
+        readings = (("the gates apply", [window_bit(row, gate) for gate in gates]),
+                    ("the gates held for the AC analysis apply",
+                     [gate_bit(row[f"held_{gate}"], row["supply"]) for gate in gates]))
+        for what, bits in readings:
+            applied = applied_code(bits)
+            if applied != expected:
+                shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
+                raise Withheld(f"window {slot}: {what} {shown}, the code under test is "
+                               f"ccode {expected[0]} rcode {expected[1]}")
+
+
+def decoder_figures(rows, record):
+    """The drawn decoder's gate lines against the XSPICE decoder's, and both against the table."""
+    gates = bench.cbank_gates(record)
+    failures = []
+    checked = {"g": 0, "r": 0}
+    settles = []
+    for slot, row in enumerate(rows):
+        ccode, rcode = whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode")
+        if row["supply"] <= 0:
+            raise BenchError(f"VDDD reads {row['supply']} V")
+        expected = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(record.rbank.bits))
+        for gate, bit in zip(gates, expected):
+            checked[gate[0]] += 1
+            drawn, reference = window_bit(row, gate), window_bit(row, gate, "ref_")
+            if drawn is None or drawn != reference or reference != bit:
+                failures.append(f"ccode {ccode} rcode {rcode}, {gate}: the drawn decoder reads "
+                                f"{span_text(row, gate, '')}, the XSPICE decoder {span_text(row, gate, 'ref_')}, "
+                                f"the table {bit}")
+            settles.append((row[f"settle_{gate}_ns"], gate, ccode))
+    slowest = max(settles)
+    figures = [("decoder_mismatches", len(failures)), ("decoder_outputs_checked", checked["g"]),
+               ("decoder_rbank_outputs_checked", checked["r"]), ("settle_max_ns", max(slowest[0], 0.0))]
+    return figures, failures, slowest
+
+
+def span_text(row, gate, prefix):
+    bit = window_bit(row, gate, prefix)
+    shown = "neither high nor low" if bit is None else ("high" if bit else "low")
+    return f"{row[f'{prefix}least_{gate}']:.3f} V to {row[f'{prefix}greatest_{gate}']:.3f} V ({shown})"
 
 
 def engaged_branches(row):
@@ -107,7 +163,7 @@ def engaged_branches(row):
 
 def cbank_figures(rows, record):
     """Figures of the cbank bench, after the code readback."""
-    check_code(rows)
+    check_code(rows, record)
     codes = [whole(row["ccode"], "ccode") for row in rows]
     errors = []
     steps = []
@@ -164,7 +220,7 @@ def ac_figures(point_rows, sweep_rows, record):
     """Figures of the ac bench, after the code readback."""
     if len(point_rows) != 1:
         raise BenchError(f"the operating point file holds {len(point_rows)} rows, not 1")
-    check_code(point_rows)
+    check_point_code(point_rows)
     row = point_rows[0]
     stages = record.amplifier.stages
     currents = [row[f"stage_{side}_{k}_ma"] for k in range(1, stages + 1) for side in bench.SIDES]
@@ -214,7 +270,17 @@ def show(name, value):
 
 
 def cbank(data, record):
-    rows = read_table(data, CBANK_COLUMNS)
+    rows = read_table(data, bench.cbank_columns(record))
+
+    # Print the decoder's figures before the readback, which withholds the bank's
+    figures, failures, slowest = decoder_figures(rows, record)
+    for failure in failures:
+        print(f"cbank: {failure}")
+    print(f"cbank: the slowest gate line is {slowest[1]}, settled {slowest[0]:.3f} ns after the update "
+          f"into ccode {slowest[2]}")
+    for name, value in figures:
+        show(name, value)
+
     figures, errors = cbank_figures(rows, record)
     if errors:
         print(f"cbank: codes that fail the monotonic check: {' '.join(map(str, errors))}")

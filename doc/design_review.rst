@@ -39,7 +39,7 @@ Findings of the design review
      - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
      - medium
      - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
-     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 in the second window, and the bench prints no figure. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_bench_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
+     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 for the second code, and the bench prints only the decoder's figures. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds, both in the transient's windows and at the AC analyses' operating points. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_bench_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
    * - DR-6
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
@@ -54,7 +54,7 @@ Findings of the design review
      - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
      - low
      - Fifteen units of about 4.3 fF and a small unit at the cap_cmim minimum with a half-width switch, with both step sizes computed by the tool.
-     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, ``tests/test_devices.py``, which compares it with ngspice, and ``tests/test_bench.py``, which holds the cbank bench's 10 GHz steps within 10 % of the hand calculation. The cbank_monotonic row is met at the three corners.
+     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, ``tests/test_devices.py``, which compares it with ngspice, and ``tests/test_bench.py``, which holds the cbank bench's 10 GHz steps within 10 % of the hand calculation and its totals within 3 % of an AC analysis with ideal gate sources. The cbank_monotonic row is met at the three corners.
 
 Project findings while building the banks
 -----------------------------------------
@@ -79,7 +79,7 @@ Cases of the second review
    * - R2-1
      - The decoder and scan chain exist only as ideal XSPICE models. No cell holds them, so every row can pass while the delivered layout has no ``sclk``, ``sdi``, latch or decoder.
      - Draw transistor-level decoder and scan-chain cells on VDDD, with layout, LVS and extraction, place them in ``twd_core``, and run the C bank bench through them with XSPICE kept as the reference.
-     - Partly built. ``twd_scan`` and ``twd_decoder`` are drawn from sg13_lv_nmos and sg13_lv_pmos PCells and are clean in drc, lvs and pex in ``signoff run``. The scan bench runs the extracted ``twd_scan`` against the XSPICE chain at every corner, under the rows scan_errors and scan_coverage. The C bank bench still takes its gates from the XSPICE decoder (``release:row:decoder_agreement`` and ``release:row:decoder_coverage``), and the cells are placed in no top cell yet (``release:cell:twd_top``).
+     - Partly built. ``twd_scan`` and ``twd_decoder`` are drawn from sg13_lv_nmos and sg13_lv_pmos PCells and are clean in drc, lvs and pex in ``signoff run``. The scan bench runs the extracted ``twd_scan`` against the XSPICE chain at every corner, under the rows scan_errors and scan_coverage. The C bank bench takes its gates from the extracted ``twd_decoder`` on its full load, with the XSPICE decoder beside it as the reference, under the rows decoder_agreement and decoder_coverage. The cells are placed in no top cell yet (``release:cell:twd_top``).
    * - R2-2
      - The rated 0.5 Vppd input gives about 2.6 Vppd at the output, which may drive Q1 past 2.0 V at fast_cold, while Vce is checked only at 2 Vppd.
      - Record the peak Vce of every npn13G2 in the R_LM runs and withhold ``rlm64.rlm`` above 2.0 V, and set the VCAS drop for that swing.
@@ -115,5 +115,5 @@ Cases of the review of the control-cell change
    * - C-4
      - After extraction the decoder's output nets can be renamed or split, and a comparison that pairs no outputs prints 0 mismatches.
      - The C bank bench prints ``cbank.decoder_outputs_checked``, held to at least 512.
-     - Waits for the C bank bench through the extracted ``twd_decoder``. The rows decoder_agreement and decoder_coverage stand in ``signoff/pending``. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
+     - Built. The C bank bench compares the 21 lines of the extracted ``twd_decoder`` with the XSPICE decoder at each of the 32 codes, counts the 16 C bank lines in ``decoder_outputs_checked`` and the 5 R bank lines apart, and the rows decoder_agreement and decoder_coverage hold the figures at every corner. ``tests/test_post_decoder.py`` shows that 31 codes give 496 compared lines. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
 

@@ -5,8 +5,9 @@ import re
 import pytest
 
 from conftest import pwl_level, pwl_sources
+from test_decoder import hand_ratio, slow_hot
 
-from bocsizer import banks, bench, netlist, post
+from bocsizer import banks, bench, device, logic, netlist, post
 
 MODELS = [".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".temp 27",
           ".param vdd=3.6", ".param vddd=1.2"]
@@ -39,6 +40,34 @@ def test_deck_has_a_title_and_both_supplies(real_design):
     assert "Xdut top 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 twd_cbank" in deck
 
 
+def test_drawn_decoder_drives_the_bank_and_the_reference_has_nodes_of_its_own(real_design):
+    deck = bench.cbank(real_design).splitlines()
+    inputs, outputs = logic.decoder_ports(real_design)
+    assert f"Xdecoder {' '.join(inputs + outputs)} vddd 0 twd_decoder" in deck
+    control = next(line for line in deck if line.startswith("Xcontrol ")).split()
+    assert control[6:16] == inputs
+    assert control[16:-1] == [f"xspice_{name}" for name in outputs]
+
+
+def test_each_line_carries_the_rest_of_its_full_load(real_design):
+    deck = bench.cbank(real_design)
+    switches = logic.line_switches(real_design)
+    for name, (_, _, _, count) in switches.items():
+        copies = int(re.search(rf"^Xload_{name} 0 {name} 0 0 sg13_lv_nmos .* m=(\d+)$", deck, re.MULTILINE).group(1))
+        in_deck = 1 if name.startswith("g") else 0
+        assert copies + in_deck == count, name
+        assert re.search(rf"^Cbus_{name} {name} 0 200f$", deck, re.MULTILINE), name
+    print(f"{len(switches)} lines loaded, g lines with 11 copies and the bank, r lines with 16 copies")
+
+
+def test_latches_are_held_at_each_code_for_the_ac_analysis(real_design):
+    deck = bench.cbank(real_design, codes=[5, 6], rcodes=[17, 3])
+    held = re.findall(r"^altermod xcontrol:latch_(\w+) ic=(\d)$", deck, re.MULTILINE)
+    assert len(held) == 20
+    for slot, code in enumerate([(5, 17), (6, 3)]):
+        assert dict((name, int(bit)) for name, bit in held[10 * slot:10 * slot + 10]) == banks.code_bits(*code)
+
+
 def test_sources_shift_each_code_before_its_window(real_design):
     deck = bench.cbank(real_design)
     found = sources(deck)
@@ -60,7 +89,7 @@ def test_sources_shift_each_code_before_its_window(real_design):
         start = timing.slot_start(code)
         edges = [t for t in clocks if start <= t < start + timing.slot]
         bits = [int(pwl_level(data, t) > SUPPLY / 2) for t in edges]
-        assert bits == banks.scan_word(code, banks.DEFAULT_RCODE), f"slot {code}"
+        assert bits == banks.scan_word(code, code), f"slot {code}"
         assert edges[-1] < updates[code] < start + timing.window_start
         assert pwl_level(update, start + timing.window_start) == 0
     print(f"checked {len(clocks)} clock edges and {len(updates)} updates")
@@ -68,9 +97,10 @@ def test_sources_shift_each_code_before_its_window(real_design):
 
 def test_deck_runs_past_the_last_window(real_design):
     deck = bench.cbank(real_design, codes=[0, 1])
-    stop = float(re.search(r"^tran 1p (\S+) 0 0.5p$", deck, re.MULTILINE).group(1))
+    stop = float(re.search(r"^tran 1p (\S+) 0 5e-11$", deck, re.MULTILINE).group(1))
     assert stop == pytest.approx(bench.TIMING.slot_start(2))
     assert "compose ccode values 0 1" in deck
+    assert "compose rcode values 0 1" in deck
 
 
 def test_no_codes_fails(real_design):
@@ -78,17 +108,22 @@ def test_no_codes_fails(real_design):
         bench.cbank(real_design, codes=[])
 
 
+def test_unequal_code_lists_fail(real_design):
+    with pytest.raises(ValueError, match="2 ccodes and 1 rcodes"):
+        bench.cbank(real_design, codes=[0, 1], rcodes=[4])
+
+
 # Simulation on the schematic
 
-def runnable(deck, record):
+def runnable(deck, models=MODELS):
     lines = deck.splitlines()
-    return "\n".join([lines[0], *MODELS, ".include twd_cbank.spice", *lines[1:]]) + "\n"
+    return "\n".join([lines[0], *models, ".include cells.spice", *lines[1:]]) + "\n"
 
 
-def run_bench(folder, record, deck, ngspice):
+def run_bench(folder, record, deck, ngspice, models=MODELS):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "twd_cbank.spice").write_text(netlist.twd_cbank(record))
-    ngspice(folder, runnable(deck, record))
+    (folder / "cells.spice").write_text(netlist.twd_cbank(record) + "\n" + netlist.twd_decoder(record))
+    ngspice(folder, runnable(deck, models))
     return folder / bench.CBANK_DATA
 
 
@@ -118,7 +153,7 @@ def relative(found, expected):
 def test_bench_against_hand_and_held_gates(real_design, tmp_path, ngspice):
     codes = [0, 1, 2, 3, 4]
     data = run_bench(tmp_path / "bench", real_design, bench.cbank(real_design, codes=codes), ngspice)
-    rows = post.read_table(data, post.CBANK_COLUMNS)
+    rows = post.read_table(data, bench.cbank_columns(real_design))
     figures, errors = post.cbank_figures(rows, real_design)
     assert errors == []
     assert dict(figures)["steps_checked"] == 4
@@ -144,19 +179,43 @@ def test_bench_against_hand_and_held_gates(real_design, tmp_path, ngspice):
         assert abs(relative(high, held_high)) <= SECOND_STEP
 
 
-def test_wrong_code_prints_no_figure(real_design, tmp_path, ngspice, capsys):
+def test_wrong_code_prints_only_the_decoder_figures(real_design, tmp_path, ngspice, capsys):
     deck = bench.cbank(real_design, codes=[3, 5])
 
-    # Shift 3 and 5, but tell the bench that the second window holds 4
+    # Shift 3 and 5, but tell the bench that the second code is 4
     wrong = deck.replace("compose ccode values 3 5", "compose ccode values 3 4")
     assert wrong != deck
     data = run_bench(tmp_path, real_design, wrong, ngspice)
     capsys.readouterr()
     assert post.main(["cbank", "--data", str(data)]) == 1
     captured = capsys.readouterr()
-    print(captured.err)
-    assert captured.out == ""
-    assert "window 1: the gates apply ccode 5 rcode 16, the code under test is ccode 4 rcode 16" in captured.err
+    print(captured.out, captured.err)
+    assert "decoder_mismatches = 1\n" in captured.out
+    assert "monotonic_errors" not in captured.out
+    assert "window 1: the gates apply ccode 5 rcode 5, the code under test is ccode 4 rcode 5" in captured.err
+
+
+# Decoder line against the hand calculation
+
+def test_line_rise_in_the_bench_follows_the_hand_calculation(real_design, tmp_path, ngspice):
+    corner = slow_hot()
+    line = f"g{real_design.cbank.fill_order[0]}"
+    deck = bench.cbank(real_design, codes=[0, 2])
+
+    # Write the first unit's line, which rises into ccode 2, next to the bench's own data
+    deck = deck.replace("\nsetplot new\n", f"\nset wr_singlescale\nset wr_vecnames\nwrdata line.dat vddd {line}\nsetplot new\n", 1)
+    data = run_bench(tmp_path, real_design, deck, ngspice, device.corner_header(corner).splitlines())
+    rows = post.read_table(tmp_path / "line.dat", ["time", "vddd", line])
+    rise = post.rise_ns([r["time"] for r in rows], [r[line] for r in rows], corner.vddd)
+
+    # Compare with C V / I into the line's full load, which the bench gives it
+    stages = logic.driver_stages(real_design, line)
+    hand = logic.hand_rise_ns(real_design, logic.load_ff(real_design, line), stages[-1] * real_design.logic.pmos_w_um)
+    settle = post.read_table(data, bench.cbank_columns(real_design))[1][f"settle_{line}_ns"]
+    print(f"{line}: rise {rise * 1e3:.0f} ps against C V / I {hand * 1e3:.0f} ps, ratio {rise / hand:.3f}, "
+          f"settled {settle:.2f} ns after the update")
+    hand_ratio(rise, hand)
+    assert rise < settle < (bench.TIMING.window_start - bench.TIMING.update_start) * 1e9
 
 
 def test_unknown_bench_fails(real_design, tmp_path):

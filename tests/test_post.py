@@ -2,7 +2,7 @@
 
 import pytest
 
-from bocsizer import banks, post
+from bocsizer import banks, bench, post
 
 SUPPLY = 1.2
 ENGAGED = 0.04
@@ -10,11 +10,14 @@ OPEN = 0.5
 
 
 def row(record, ccode, c_low, c_high, rcode=16, supply=SUPPLY):
-    """One window as the bench writes it, with gates and plates as the code map gives them."""
+    """One code as the bench writes it, with gates and plates as the code map gives them."""
     values = {"ccode": ccode, "rcode": rcode, "c_low_ff": c_low, "c_high_ff": c_high, "supply": supply}
-    levels = banks.gate_levels(record, ccode)
-    values.update({f"gate_g{k}": supply * levels[k] for k in range(16)})
-    values.update({f"gate_r{k}": supply * (rcode >> k & 1) for k in range(5)})
+    levels = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(5))
+    for gate, bit in zip(bench.cbank_gates(record), levels):
+        values[f"held_{gate}"] = supply * bit
+        for prefix in ("", "ref_"):
+            values[f"{prefix}least_{gate}"] = values[f"{prefix}greatest_{gate}"] = supply * bit
+        values[f"settle_{gate}_ns"] = 0.0
     engaged = banks.code_map(record, ccode)
     values.update({f"plate_cb{k}": ENGAGED if k in engaged else OPEN for k in range(16)})
     return values
@@ -29,7 +32,8 @@ def figures(rows, record):
     return dict(values), errors
 
 
-def write(path, rows, columns=post.CBANK_COLUMNS):
+def write(path, rows, record, columns=None):
+    columns = columns or bench.cbank_columns(record)
     lines = [" ".join(["index", *columns])]
     lines += [" ".join([str(n), *(f"{r[c]:.8e}" for c in columns)]) for n, r in enumerate(rows)]
     path.write_text("\n".join(lines) + "\n")
@@ -136,52 +140,68 @@ def test_an_open_plate_where_the_map_engages_is_an_error(real_design):
 
 # Code readback
 
+def set_window(values, gate, level, prefix=""):
+    values[f"{prefix}least_{gate}"] = values[f"{prefix}greatest_{gate}"] = level
+
+
 def test_a_wrong_code_withholds_every_figure(real_design):
     rows = rising(real_design)
-    rows[5]["gate_g15"] = 0.0
+    set_window(rows[5], "g15", 0.0)
     with pytest.raises(post.Withheld, match="window 5: the gates apply ccode 4 rcode 16"):
         post.cbank_figures(rows, real_design)
 
 
 def test_a_wrong_rcode_withholds_every_figure(real_design):
     rows = rising(real_design)
-    rows[0]["gate_r4"] = 0.0
+    set_window(rows[0], "r4", 0.0)
     with pytest.raises(post.Withheld, match="ccode 0 rcode 0"):
         post.cbank_figures(rows, real_design)
 
 
-@pytest.mark.parametrize("gate, level, withheld", [
-    ("gate_g0", post.GATE_HIGH * SUPPLY, False),
-    ("gate_g0", (post.GATE_HIGH - 0.01) * SUPPLY, True),
-    ("gate_g1", post.GATE_LOW * SUPPLY, False),
-    ("gate_g1", (post.GATE_LOW + 0.01) * SUPPLY, True),
+def test_a_wrong_code_at_the_operating_point_withholds_every_figure(real_design):
+    rows = rising(real_design)
+    rows[7]["held_g15"] = 0.0
+    with pytest.raises(post.Withheld, match="window 7: the gates held for the AC analysis apply ccode 6 rcode 16"):
+        post.cbank_figures(rows, real_design)
+
+
+@pytest.mark.parametrize("column, level, withheld", [
+    ("least_g0", post.GATE_HIGH * SUPPLY, False),
+    ("least_g0", (post.GATE_HIGH - 0.01) * SUPPLY, True),
+    ("greatest_g1", post.GATE_LOW * SUPPLY, False),
+    ("greatest_g1", (post.GATE_LOW + 0.01) * SUPPLY, True),
+    ("held_g0", post.GATE_HIGH * SUPPLY, False),
+    ("held_g0", (post.GATE_HIGH - 0.01) * SUPPLY, True),
+    ("held_g1", post.GATE_LOW * SUPPLY, False),
+    ("held_g1", (post.GATE_LOW + 0.01) * SUPPLY, True),
 ])
-def test_gate_thresholds(real_design, gate, level, withheld):
+def test_gate_thresholds(real_design, column, level, withheld):
     rows = rising(real_design)
     assert banks.gate_levels(real_design, 3)[:2] == (1, 0)
-    rows[3][gate] = level
+    rows[3][column] = level
     if withheld:
-        with pytest.raises(post.Withheld, match="window 3: the gates apply no code"):
+        with pytest.raises(post.Withheld, match="window 3: the gates .*apply no code"):
             post.cbank_figures(rows, real_design)
     else:
         post.cbank_figures(rows, real_design)
 
 
-def test_withheld_run_prints_nothing(real_design, tmp_path, capsys):
+def test_withheld_run_prints_the_decoder_figures_only(real_design, tmp_path, capsys):
     rows = rising(real_design)
-    rows[31]["gate_g0"] = 0.0
-    data = write(tmp_path / "cbank.dat", rows)
+    set_window(rows[31], "g0", 0.0)
+    data = write(tmp_path / "cbank.dat", rows, real_design)
     assert post.main(["cbank", "--data", str(data)]) == 1
     captured = capsys.readouterr()
-    print(captured.err)
-    assert captured.out == ""
+    print(captured.out, captured.err)
+    assert "decoder_mismatches = 1\n" in captured.out
+    assert "monotonic_errors" not in captured.out
     assert "withheld" in captured.err
 
 
 # Files
 
 def test_main_prints_figures(real_design, tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", rising(real_design))
+    data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
     assert post.main(["cbank", "--data", str(data)]) == 0
     out = capsys.readouterr().out
     assert "monotonic_errors = 0\n" in out
@@ -189,7 +209,7 @@ def test_main_prints_figures(real_design, tmp_path, capsys):
 
 
 def test_main_reads_the_run_folder(real_design, tmp_path, capsys, monkeypatch):
-    write(tmp_path / "cbank.dat", rising(real_design))
+    write(tmp_path / "cbank.dat", rising(real_design), real_design)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["cbank"]) == 0
     assert "steps_checked = 31" in capsys.readouterr().out
@@ -207,14 +227,14 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(real_design, tmp_path, capsys):
-    columns = [c for c in post.CBANK_COLUMNS if c != "plate_cb7"]
-    data = write(tmp_path / "cbank.dat", rising(real_design), columns)
+    columns = [c for c in bench.cbank_columns(real_design) if c != "plate_cb7"]
+    data = write(tmp_path / "cbank.dat", rising(real_design), real_design, columns)
     assert post.main(["cbank", "--data", str(data)]) == 2
     assert "plate_cb7" in capsys.readouterr().err
 
 
 def test_garbled_line_fails(real_design, tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", rising(real_design))
+    data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
     lines = data.read_text().splitlines()
     lines[3] = lines[3].replace("e", "x", 1)
     data.write_text("\n".join(lines) + "\n")
@@ -223,7 +243,7 @@ def test_garbled_line_fails(real_design, tmp_path, capsys):
 
 
 def test_short_line_fails(real_design, tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", rising(real_design))
+    data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
     lines = data.read_text().splitlines()
     lines[2] = lines[2].rsplit(" ", 1)[0]
     data.write_text("\n".join(lines) + "\n")
@@ -231,8 +251,8 @@ def test_short_line_fails(real_design, tmp_path, capsys):
     assert "line 3 has" in capsys.readouterr().err
 
 
-def test_header_only_fails(tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", [])
+def test_header_only_fails(real_design, tmp_path, capsys):
+    data = write(tmp_path / "cbank.dat", [], real_design)
     assert post.main(["cbank", "--data", str(data)]) == 2
     assert "no data rows" in capsys.readouterr().err
 
@@ -245,6 +265,6 @@ def test_header_only_fails(tmp_path, capsys):
 def test_bad_values_fail(real_design, tmp_path, capsys, column, value, message):
     rows = rising(real_design)
     rows[2][column] = value
-    data = write(tmp_path / "cbank.dat", rows)
+    data = write(tmp_path / "cbank.dat", rows, real_design)
     assert post.main(["cbank", "--data", str(data)]) == 2
     assert message in capsys.readouterr().err

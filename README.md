@@ -129,30 +129,46 @@ Sign-off also plants each fault of `tests/faults/` in a copy of the project, reb
 | Fault | What the patch does | Row that must fail |
 |---|---|---|
 | `swapped_decoder` | swaps thermometer outputs 3 and 4 in the decoder's table | cbank_monotonic |
+| `miswired_decoder` | wires thermometer outputs 3 and 4 of the drawn decoder to each other's lines, leaving the table | decoder_agreement |
 | `scan_reset_default` | resets scan bit `c0` to 1 instead of its default 0, in both the flip-flop and the latch | scan_errors |
 | `weak_r4_driver` | gives the `r4` line a driver of 2 and 6 unit inverters, as `r1` has, in place of 2, 4, 9 and 19 | decoder_rise |
+
+The two decoder faults fail different rows. `swapped_decoder` changes the table, from which both the XSPICE decoder and `twd_decoder` are built, so the two still agree and decoder_agreement holds. The engaged branches at `ccode` 8 and 9 then differ from the code map, which comes from the thermometer rule and the fill order, and cbank_monotonic fails. `miswired_decoder` leaves the table alone, so the drawn lines differ from the XSPICE lines at `ccode` 8 and 9 and decoder_agreement fails. The same branches also break the code map, so cbank_monotonic would fail too, but the fault check runs only the row that the fault names.
 
 CI runs `.ci/run`, which builds from source, runs the tests, runs the sign-off whole, prints `signoff/pending`, and fails when the sign-off fails.
 
 ## The C bank bench
 
-The bench `cbank` holds the extracted `twd_cbank` and the XSPICE scan chain and decoder. In one transient it shifts each of the 32 codes in through the chain, at a 200 ps clock with `rcode` 16, and then measures the bank for 1 ns. Two 10 mV tones at 10 GHz and 70 GHz drive the top plate, and the capacitance at each tone comes from the top current's component in quadrature with it. Each branch is read from its bottom plate's share of the 10 GHz tone. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the tone. The deck writes one row a code to `cbank.dat`, and `python3 -m bocsizer.post cbank` prints the figures.
+The bench `cbank` holds the extracted `twd_cbank`, the extracted `twd_decoder` that drives its gates, and the XSPICE scan chain and decoder. The XSPICE chain's latch outputs reach `twd_decoder` through their `dac_bridge` at VDDD. The XSPICE decoder sits on the same latch outputs as the reference and drives gate nodes of its own. Each line of `twd_decoder` carries the rest of its full load, so that its edges are those of the block. A `g` line carries the switch gates of the other eleven C banks and an `r` line those of the twelve R banks and the replica's four copies, as sg13_lv_nmos instances, and every line carries the 200 fF bus estimate.
+
+The deck runs in two parts.
+
+1. A transient shifts each of the 32 codes in through the chain at a 100 ps clock and pulses `sle`. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The lines get 3.5 ns from the update to settle. The deck then takes each line's least and greatest level over a 0.5 ns window on both decoders, and the time after the update at which the drawn line last lay between 10 % and 90 % of VDDD.
+2. For each code, `altermod` sets the initial state of the chain's latches to the code, and an operating point and an AC analysis at 10 GHz, 40 GHz and 70 GHz follow. The capacitance at 10 GHz and at 70 GHz comes from the top current's part in quadrature with the top voltage. Each branch is read from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the top voltage.
+
+The deck writes one row a code to `cbank.dat`, and `python3 -m bocsizer.post cbank` prints the figures.
 
 | Figure | Meaning |
 |---|---|
-| `monotonic_errors` | codes at which the capacitance does not rise from the code below at either tone, or the engaged branches differ from the code map |
+| `decoder_mismatches` | decoder lines that failed the comparison below, over all codes |
+| `decoder_outputs_checked` | C bank lines compared, 16 at each code |
+| `decoder_rbank_outputs_checked` | R bank lines compared, 5 at each code |
+| `settle_max_ns` | the latest time after an update at which a drawn line lay between 10 % and 90 % of VDDD |
+| `monotonic_errors` | codes at which the capacitance does not rise from the code below at either frequency, or the engaged branches differ from the code map |
 | `steps_checked` | code steps that were compared |
 | `cbank_min_ff`, `cbank_max_ff` | least and greatest capacitance at 10 GHz |
 | `cbank_high_min_ff`, `cbank_high_max_ff` | the same at 70 GHz |
 | `least_step_ff`, `greatest_step_ff` | least and greatest step at 10 GHz |
 | `least_high_step_ff`, `greatest_high_step_ff` | the same at 70 GHz |
-| `step_NN_ff`, `high_step_NN_ff` | the step into code NN at each tone |
+| `step_NN_ff`, `high_step_NN_ff` | the step into code NN at each frequency |
+
+A line reads high when its least level over the window is above 90 % of VDDD, and low when its greatest level is below 10 %. A line is a mismatch when the drawn one reads neither, when it differs from the XSPICE line, or when the XSPICE line differs from the decoder's table at the code under test. The R bank lines count in `decoder_mismatches` like the C bank lines, but they are counted apart in `decoder_rbank_outputs_checked`, so that `decoder_outputs_checked` counts only the 512 C bank lines that the project's row decoder_coverage asks for. The row decoder_agreement holds `decoder_mismatches` to 0.
 
 The code map engages the first `ccode >> 1` thermometer units of the fill order, and the small unit when bit 0 is set. It is computed from that rule, not from the decoder's table, so a decoder that swaps two outputs shows up as branch errors even though the total still rises.
 
-Before it prints anything, the bench reads the applied code back from the gate levels of every window. A gate above 90 % of VDDD is high and one below 10 % is low. If any window applies a code other than the one under test, or a gate is neither high nor low, the bench prints no figure at all.
+After the decoder's figures, the bench reads the applied code back twice, from the drawn lines' windows in the transient and from their levels at each AC analysis's operating point. If either applies a code other than the one under test, or a line is neither high nor low, the bench prints no figure of the bank.
 
-The chain starts at the first code under test rather than at reset. Leaving the default code switches eight units off at once, and the charge that their switches leave on the bottom plates was still settling 14 ns later, which lowered the next steps by up to 10 %. For the same reason the XSPICE gate drivers ramp in 100 ps, as a real driver does, rather than in 10 ps.
+The capacitance comes from AC analyses because the transient cannot give it at a bearable cost. The two 10 mV tones that an earlier deck correlated with the top current needed a 0.5 ps step throughout the run, and one iteration of the extracted decoder costs about 5 ms at slow_hot. The AC analysis also reads the settled bank. The tones had read open plates as partly engaged for many nanoseconds after their switches opened, because of the charge that the switches left behind.
 
 ## The scan bench
 
@@ -326,7 +342,7 @@ These rules hold for every bench.
 
 - `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it. The R_LM bench prints the level that its source delivers into a matched dummy load as `rlm64.vin_vppd`.
 - The R_LM runs record the peak Vce of every npn13G2 as `rlm64.vce_peak_v` and print no `rlm64.rlm` when any exceeds 2.0 V, the top of the model's fitted range. The VCAS drop is chosen for this swing, not only for the 2 Vppd of the swing row.
-- The decoder and scan chain are drawn as transistor-level cells on VDDD. The XSPICE models stay as the reference that the scan bench compares the chain with, and the C bank bench still takes its gates from them.
+- The decoder and scan chain are drawn as transistor-level cells on VDDD. The XSPICE models stay as the references of the scan and C bank benches, and as the code source of the amplifier benches.
 
 ## Design notes
 
