@@ -73,7 +73,7 @@ def scan_sources(words, timing=TIMING):
             begin = start + position * timing.clock_period
             step(data, begin, high if bit else 0, timing.edge)
             step(clock, begin + timing.clock_period / 2, high, timing.edge)
-            step(clock, begin + timing.clock_period * 0.85, 0, timing.edge)
+            step(clock, begin + timing.clock_period, 0, timing.edge)
         step(update, start + timing.update_start, high, timing.edge)
         step(update, start + timing.update_end, 0, timing.edge)
 
