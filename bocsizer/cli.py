@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from bocsizer import banks, bench, design, device, extracted, line, netlist, sizing, thesis
@@ -68,11 +69,16 @@ def draw(record, cell, out):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise SystemExit("error: PDK_ROOT is not set")
-    env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     command = [klayout, "-zz", "-r", str(LAYOUT_SCRIPT),
                "-rd", f"record={record.path}", "-rd", f"cell={cell}", "-rd", f"out={out}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
+
+    # Give klayout a temporary folder of its own. The kit's PCell library writes each preprocessed
+    # module under a fixed name in the temporary folder and deletes it, so two drawings at once
+    # can remove each other's file.
+    with tempfile.TemporaryDirectory(prefix="bocsizer-layout-") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout", TMPDIR=scratch)
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0 or not Path(out).is_file():
         sys.stderr.write(result.stderr)

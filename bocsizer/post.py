@@ -83,20 +83,29 @@ def applied_code(bits):
     return banks.read_code(gates, resistor_gates)
 
 
+def supply_of(row):
+    if row["supply"] <= 0:
+        raise BenchError(f"VDDD reads {row['supply']} V")
+    return row["supply"]
+
+
+def require_code(slot, row, what, bits):
+    """Raise Withheld unless the gate bits apply the row's code under test."""
+    expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
+    applied = applied_code(bits)
+    if applied != expected:
+        shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
+        raise Withheld(f"window {slot}: {what} {shown}, the code under test is "
+                       f"ccode {expected[0]} rcode {expected[1]}")
+
+
 def check_point_code(rows):
     """Raise Withheld unless the gate levels of every operating point apply the code under test."""
     for slot, row in enumerate(rows):
-        supply = row["supply"]
-        if supply <= 0:
-            raise BenchError(f"VDDD reads {supply} V")
-        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
+        supply = supply_of(row)
         bits = [gate_bit(row[f"gate_g{k}"], supply) for k in range(16)]
         bits += [gate_bit(row[f"gate_r{k}"], supply) for k in range(5)]
-        applied = applied_code(bits)
-        if applied != expected:
-            shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
-            raise Withheld(f"window {slot}: the gates apply {shown}, the code under test is "
-                           f"ccode {expected[0]} rcode {expected[1]}")
+        require_code(slot, row, "the gates apply", bits)
 
 
 def check_code(rows, record):
@@ -104,18 +113,10 @@ def check_code(rows, record):
     of the transient and at every operating point of the AC analyses."""
     gates = bench.cbank_gates(record)
     for slot, row in enumerate(rows):
-        if row["supply"] <= 0:
-            raise BenchError(f"VDDD reads {row['supply']} V")
-        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
-        readings = (("the gates apply", [window_bit(row, gate) for gate in gates]),
-                    ("the gates held for the AC analysis apply",
-                     [gate_bit(row[f"held_{gate}"], row["supply"]) for gate in gates]))
-        for what, bits in readings:
-            applied = applied_code(bits)
-            if applied != expected:
-                shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
-                raise Withheld(f"window {slot}: {what} {shown}, the code under test is "
-                               f"ccode {expected[0]} rcode {expected[1]}")
+        supply = supply_of(row)
+        require_code(slot, row, "the gates apply", [window_bit(row, gate) for gate in gates])
+        require_code(slot, row, "the gates held for the AC analysis apply",
+                     [gate_bit(row[f"held_{gate}"], supply) for gate in gates])
 
 
 def decoder_figures(rows, record):
@@ -126,8 +127,7 @@ def decoder_figures(rows, record):
     settles = []
     for slot, row in enumerate(rows):
         ccode, rcode = whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode")
-        if row["supply"] <= 0:
-            raise BenchError(f"VDDD reads {row['supply']} V")
+        supply_of(row)
         expected = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(record.rbank.bits))
         for gate, bit in zip(gates, expected):
             checked[gate[0]] += 1

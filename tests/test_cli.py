@@ -1,5 +1,9 @@
 # Command line tests
 
+import os
+import subprocess
+import tempfile
+
 import pytest
 
 from bocsizer import banks, cli
@@ -68,3 +72,22 @@ def test_netlist_of_unknown_bench_fails(record_path, tmp_path, capsys):
         cli.main(["netlist", str(record_path), "--bench-out", str(tmp_path), "--bench", "nobench"])
     assert "invalid choice" in capsys.readouterr().err
 
+
+
+def test_each_drawing_gets_a_temporary_folder_of_its_own(real_design, tmp_path, monkeypatch):
+    seen = []
+
+    def run(command, env, **options):
+        folder = env["TMPDIR"]
+        seen.append((folder, os.path.isdir(folder)))
+        (tmp_path / f"{len(seen)}.gds").write_text("")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(cli.subprocess, "run", run)
+    for index in (1, 2):
+        cli.draw(real_design, "twd_rbank", tmp_path / f"{index}.gds")
+    print(seen)
+    assert all(present for _, present in seen)
+    assert seen[0][0] != seen[1][0]
+    assert tempfile.gettempdir() not in (folder for folder, _ in seen)
+    assert not any(os.path.exists(folder) for folder, _ in seen)

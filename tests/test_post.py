@@ -206,6 +206,9 @@ def test_main_prints_figures(real_design, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "monotonic_errors = 0\n" in out
     assert "steps_checked = 31\n" in out
+    assert "decoder_mismatches = 0\n" in out
+    assert "decoder_outputs_checked = 512\n" in out
+    assert "decoder_rbank_outputs_checked = 160\n" in out
 
 
 def test_main_reads_the_run_folder(real_design, tmp_path, capsys, monkeypatch):
@@ -226,20 +229,23 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
-def test_missing_column_fails(real_design, tmp_path, capsys):
-    columns = [c for c in bench.cbank_columns(real_design) if c != "plate_cb7"]
+@pytest.mark.parametrize("missing", ["plate_cb7", "ref_greatest_r2", "settle_g4_ns"])
+def test_missing_column_fails(real_design, tmp_path, capsys, missing):
+    columns = [c for c in bench.cbank_columns(real_design) if c != missing]
     data = write(tmp_path / "cbank.dat", rising(real_design), real_design, columns)
     assert post.main(["cbank", "--data", str(data)]) == 2
-    assert "plate_cb7" in capsys.readouterr().err
+    assert missing in capsys.readouterr().err
 
 
-def test_garbled_line_fails(real_design, tmp_path, capsys):
+def test_garbled_line_fails_before_any_figure(real_design, tmp_path, capsys):
     data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
     lines = data.read_text().splitlines()
     lines[3] = lines[3].replace("e", "x", 1)
     data.write_text("\n".join(lines) + "\n")
     assert post.main(["cbank", "--data", str(data)]) == 2
-    assert "line 4 does not parse" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "line 4 does not parse" in captured.err
 
 
 def test_short_line_fails(real_design, tmp_path, capsys):

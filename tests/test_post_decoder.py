@@ -103,33 +103,3 @@ def test_slowest_line_in_both_orders(real_design, first, second):
     values, _, slowest = figures(rows, real_design)
     assert values["settle_max_ns"] == 2.5
     assert slowest == ((2.5, "g3", 4) if first > second else (2.5, "r0", 9))
-
-
-# Files
-
-def test_main_prints_the_decoder_figures(real_design, tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
-    assert post.main(["cbank", "--data", str(data)]) == 0
-    out = capsys.readouterr().out
-    assert "decoder_mismatches = 0\n" in out
-    assert "decoder_outputs_checked = 512\n" in out
-    assert "decoder_rbank_outputs_checked = 160\n" in out
-
-
-def test_a_garbled_row_fails(real_design, tmp_path, capsys):
-    data = write(tmp_path / "cbank.dat", rising(real_design), real_design)
-    lines = data.read_text().splitlines()
-    lines[5] = lines[5].replace(" ", " x", 1)
-    data.write_text("\n".join(lines) + "\n")
-    assert post.main(["cbank", "--data", str(data)]) == 2
-    captured = capsys.readouterr()
-    print(captured.err)
-    assert captured.out == ""
-    assert "line 6" in captured.err
-
-
-def test_a_missing_reference_column_fails(real_design, tmp_path, capsys):
-    columns = [c for c in post.bench.cbank_columns(real_design) if c != "ref_greatest_r2"]
-    data = write(tmp_path / "cbank.dat", rising(real_design), real_design, columns)
-    assert post.main(["cbank", "--data", str(data)]) == 2
-    assert "ref_greatest_r2" in capsys.readouterr().err
