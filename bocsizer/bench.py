@@ -10,7 +10,7 @@ BENCHES = ("cbank", "ac", "scan", "drive")
 
 # Allow the gate lines 3.5 ns from the update to the window. After extraction at slow_hot a change
 # that flips c1 to c4 together glitched lines that stay high for about 1 ns, and the last one
-# settled 2.5 ns after the update.
+# settled 2.7 ns after the update.
 @dataclass(frozen=True)
 class ScanTiming:
     """Times in seconds of one code slot: shift, update, let the gate lines settle, then read them."""
@@ -208,8 +208,8 @@ def cbank(design, codes=tuple(banks.CCODES), rcodes=None, timing=TIMING, tones=T
         "",
         ".control",
         "set num_threads=1",
-        # Go straight to source stepping in each operating point. The drawn decoder otherwise
-        # spends hundreds of iterations in Newton and gmin stepping first.
+        # Go straight to source stepping in each operating point. With Newton and gmin stepping
+        # tried first, six codes on the extracted decoder took a quarter longer.
         "option noopiter gminsteps=0",
         f"tran 1p {number(stop)} 0 {number(timing.max_step)}",
         *window_loop(design, len(codes), timing),

@@ -12,8 +12,9 @@ from bocsizer import banks, bench, design, logic
 GATE_HIGH = 0.9
 GATE_LOW = 0.1
 
-# Read a branch from its bottom plate's share of the top tone. An engaged plate is held near
-# ground by its switch (about 0.04 at 10 GHz), an open one follows the capacitive divider (about 0.5).
+# Read a branch from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held
+# near ground by its switch (0.03 to 0.08 over the corners), an open one follows the capacitive
+# divider (0.44 to 0.51).
 PLATE_ENGAGED = 0.15
 PLATE_OPEN = 0.3
 
@@ -125,7 +126,7 @@ def decoder_figures(rows, record):
     failures = []
     checked = {"g": 0, "r": 0}
     settles = []
-    for slot, row in enumerate(rows):
+    for row in rows:
         ccode, rcode = whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode")
         supply_of(row)
         expected = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(record.rbank.bits))
