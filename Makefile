@@ -18,7 +18,9 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	mkdir -p build && touch $@
 
-netlists: $(CELLS:%=build/cells/%.spice) $(BENCHES:%=build/benches/%.sp)
+EVENTS := build/benches/cbank_scan.txt
+
+netlists: $(CELLS:%=build/cells/%.spice) $(BENCHES:%=build/benches/%.sp) $(EVENTS)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -27,6 +29,10 @@ build/cells/%.spice: $(SOURCES)
 
 build/benches/%.sp: $(SOURCES)
 	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --bench-out build/benches --bench $*
+
+# Write the C bank bench's scan events, which its deck reads
+build/benches/cbank_scan.txt: $(SOURCES)
+	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --bench-out build/benches --bench cbank
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m bocsizer.cli layout $(RECORD) $* --out $@

@@ -42,7 +42,7 @@ def models(initial):
     return lines
 
 
-def chain(default):
+def chain(default, digital_scan=False):
     """Flip-flops and update latches in chain order; srst sets the bits whose default is 1."""
     lines = []
     data = "dsdi"
@@ -51,7 +51,7 @@ def chain(default):
         lines.append(f"aflop_{name} {data} dsclk {set_port} {reset_port} q_{name} null flop_{name}")
         lines.append(f"alatch_{name} q_{name} dsle {set_port} {reset_port} d{name} null latch_{name}")
         data = f"q_{name}"
-    lines.append(f"asdo [{data}] [sdo] scan_out")
+    lines.append(f"asdo {data} sdo scan_buffer" if digital_scan else f"asdo [{data}] [sdo] scan_out")
     return lines
 
 
@@ -97,10 +97,11 @@ def parameter_bits():
     return bits
 
 
-def subcircuit(design, initial=None):
+def subcircuit(design, initial=None, digital_scan=False):
     """The XSPICE control path, starting at the code pair initial (the default code when None).
 
     With initial = "parameters" it starts at the code that the deck's .param ccode and rcode give.
+    With digital_scan the scan ports sclk, sdi, sle, srst and sdo are digital nodes.
     """
     if initial is None:
         initial = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
@@ -108,10 +109,13 @@ def subcircuit(design, initial=None):
     default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     lines = [f".subckt {SUBCKT} {' '.join(ports(design))}"]
 
-    # Bridge the analog inputs
-    lines.append("ainputs [sclk sdi sle srst] [dsclk dsdi dsle dsrst] scan_in")
+    # Bridge the analog inputs, or buffer the digital ones
+    if digital_scan:
+        lines += [f"ainput_{name} {name} d{name} scan_buffer" for name in ("sclk", "sdi", "sle", "srst")]
+    else:
+        lines.append("ainputs [sclk sdi sle srst] [dsclk dsdi dsle dsrst] scan_in")
 
-    lines += chain(default)
+    lines += chain(default, digital_scan)
     lines += decoder(design)
 
     # Bridge the latch and gate outputs back to VDDD levels

@@ -137,10 +137,11 @@ def decoder_figures(rows, record):
                 failures.append(f"ccode {ccode} rcode {rcode}, {gate}: the drawn decoder reads "
                                 f"{span_text(row, gate, '')}, the XSPICE decoder {span_text(row, gate, 'ref_')}, "
                                 f"the table {bit}")
-            settles.append((row[f"settle_{gate}_ns"], gate, ccode))
+            settle = row[f"settle_{gate}_ns"]
+            settles.append((settle if settle > 0 else 0.0, gate, ccode))
     slowest = max(settles)
     figures = [("decoder_mismatches", len(failures)), ("decoder_outputs_checked", checked["g"]),
-               ("decoder_rbank_outputs_checked", checked["r"]), ("settle_max_ns", max(slowest[0], 0.0))]
+               ("decoder_rbank_outputs_checked", checked["r"]), ("settle_max_ns", slowest[0])]
     return figures, failures, slowest
 
 

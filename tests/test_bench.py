@@ -1,10 +1,13 @@
 # C bank bench deck
 
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from conftest import pwl_level, pwl_sources
 from test_decoder import hand_ratio, slow_hot
 
 from bocsizer import banks, bench, device, logic, netlist, post
@@ -18,14 +21,6 @@ SUPPLY = 1.2
 HAND_STEP = 0.10
 SECOND_TOTAL = 0.03
 SECOND_STEP = 0.10
-
-
-def sources(deck):
-    return pwl_sources(deck, SUPPLY)
-
-
-def rising_edges(points):
-    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < SUPPLY / 2 <= v1]
 
 
 # Deck
@@ -68,31 +63,58 @@ def test_latches_are_held_at_each_code_for_the_ac_analysis(real_design):
         assert dict((name, int(bit)) for name, bit in held[10 * slot:10 * slot + 10]) == banks.code_bits(*code)
 
 
-def test_sources_shift_each_code_before_its_window(real_design):
-    deck = bench.cbank(real_design)
-    found = sources(deck)
-    clock, data, update = (found[name] for name in ("Vsclk", "Vsdi", "Vsle"))
-    timing = bench.TIMING
-    for points in found.values():
-        times = [t for t, _ in points]
-        assert times == sorted(times)
+def read_events(text):
+    """Times and levels of the d_source file, with sclk, sdi, sle and srst as 0 or 1."""
+    events = []
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        moment, *states = line.split()
+        assert len(states) == 4 and all(state in ("0s", "1s") for state in states), line
+        events.append((float(moment), dict(zip(bench.SCAN_INPUTS, (int(state[0]) for state in states)))))
+    return events
 
-    # Hold reset low
-    assert "Vsrst srst 0 0" in deck
+
+def level_at(events, name, moment):
+    return [levels[name] for time, levels in events if time <= moment][-1]
+
+
+def test_events_shift_each_code_before_its_window(real_design):
+    events = read_events(bench.cbank_events(real_design))
+    timing = bench.TIMING
+    times = [time for time, _ in events]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert all(levels["srst"] == 0 for _, levels in events)
 
     # Ten clocks and one update a slot, then a quiet window
-    clocks = rising_edges(clock)
-    updates = rising_edges(update)
+    def rises(name):
+        return [time for (_, before), (time, after) in zip(events, events[1:]) if after[name] > before[name]]
+
+    clocks, updates = rises("sclk"), rises("sle")
     assert len(clocks) == 10 * 32
     assert len(updates) == 32
     for code in banks.CCODES:
         start = timing.slot_start(code)
         edges = [t for t in clocks if start <= t < start + timing.slot]
-        bits = [int(pwl_level(data, t) > SUPPLY / 2) for t in edges]
+        bits = [level_at(events, "sdi", t) for t in edges]
         assert bits == banks.scan_word(code, code), f"slot {code}"
         assert edges[-1] < updates[code] < start + timing.window_start
-        assert pwl_level(update, start + timing.window_start) == 0
+        assert level_at(events, "sle", start + timing.window_start) == 0
     print(f"checked {len(clocks)} clock edges and {len(updates)} updates")
+
+
+def test_data_is_steady_at_each_clock_rise(real_design):
+    events = read_events(bench.cbank_events(real_design, codes=[21, 10], rcodes=[5, 30]))
+    half = bench.TIMING.clock_period / 2
+    for (_, before), (time, after) in zip(events, events[1:]):
+        if after["sclk"] > before["sclk"]:
+            assert level_at(events, "sdi", time - half * 0.9) == after["sdi"], time
+
+
+def test_deck_reads_the_built_event_file(real_design):
+    deck = bench.cbank(real_design)
+    assert '.model scan_events d_source(input_file="$ROOT/build/benches/cbank_scan.txt")' in deck
+    assert "ascan [sclk sdi sle srst] scan_events" in deck
 
 
 def test_deck_runs_past_the_last_window(real_design):
@@ -120,11 +142,37 @@ def runnable(deck, models=MODELS):
     return "\n".join([lines[0], *models, ".include cells.spice", *lines[1:]]) + "\n"
 
 
-def run_bench(folder, record, deck, ngspice, models=MODELS):
+def run_bench(folder, record, deck, codes, ngspice, models=MODELS):
+    """Run a cbank deck with the schematic cells and the scan events of codes in folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist.twd_cbank(record) + "\n" + netlist.twd_decoder(record))
-    ngspice(folder, runnable(deck, models))
+    (folder / bench.CBANK_EVENTS).write_text(bench.cbank_events(record, codes))
+    ngspice(folder, runnable(deck.replace("$ROOT/build/benches/", ""), models))
     return folder / bench.CBANK_DATA
+
+
+def test_a_missing_event_file_withholds_the_bank_figures(real_design, tmp_path, ngspice, capsys):
+    deck = bench.cbank(real_design, codes=[0, 2], events="absent.txt")
+    (tmp_path / "cells.spice").write_text(netlist.twd_cbank(real_design) + "\n" + netlist.twd_decoder(real_design))
+
+    # ngspice reports the file and runs on, so the chain stays at its first code
+    output = run_ngspice_loose(tmp_path, runnable(deck))
+    assert "cannot open file absent.txt" in output
+    capsys.readouterr()
+    assert post.main(["cbank", "--data", str(tmp_path / bench.CBANK_DATA)]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert "decoder_mismatches = 2\n" in captured.out
+    assert "window 1: the gates apply ccode 0 rcode 0, the code under test is ccode 2 rcode 2" in captured.err
+
+
+def run_ngspice_loose(folder, deck):
+    """Run a deck with the kit's start-up file and return the output, whatever ngspice reports."""
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    return result.stdout + result.stderr
 
 
 def held_gates(folder, record, ccode, ngspice):
@@ -152,7 +200,7 @@ def relative(found, expected):
 
 def test_bench_against_hand_and_held_gates(real_design, tmp_path, ngspice):
     codes = [0, 1, 2, 3, 4]
-    data = run_bench(tmp_path / "bench", real_design, bench.cbank(real_design, codes=codes), ngspice)
+    data = run_bench(tmp_path / "bench", real_design, bench.cbank(real_design, codes=codes), codes, ngspice)
     rows = post.read_table(data, bench.cbank_columns(real_design))
     figures, errors = post.cbank_figures(rows, real_design)
     assert errors == []
@@ -185,7 +233,7 @@ def test_wrong_code_prints_only_the_decoder_figures(real_design, tmp_path, ngspi
     # Shift 3 and 5, but tell the bench that the second code is 4
     wrong = deck.replace("compose ccode values 3 5", "compose ccode values 3 4")
     assert wrong != deck
-    data = run_bench(tmp_path, real_design, wrong, ngspice)
+    data = run_bench(tmp_path, real_design, wrong, [3, 5], ngspice)
     capsys.readouterr()
     assert post.main(["cbank", "--data", str(data)]) == 1
     captured = capsys.readouterr()
@@ -204,7 +252,7 @@ def test_line_rise_in_the_bench_follows_the_hand_calculation(real_design, tmp_pa
 
     # Write the first unit's line, which rises into ccode 2, next to the bench's own data
     deck = deck.replace("\nsetplot new\n", f"\nset wr_singlescale\nset wr_vecnames\nwrdata line.dat vddd {line}\nsetplot new\n", 1)
-    data = run_bench(tmp_path, real_design, deck, ngspice, device.corner_header(corner).splitlines())
+    data = run_bench(tmp_path, real_design, deck, [0, 2], ngspice, device.corner_header(corner).splitlines())
     rows = post.read_table(tmp_path / "line.dat", ["time", "vddd", line])
     rise = post.rise_ns([r["time"] for r in rows], [r[line] for r in rows], corner.vddd)
 

@@ -103,3 +103,12 @@ def test_slowest_line_in_both_orders(real_design, first, second):
     values, _, slowest = figures(rows, real_design)
     assert values["settle_max_ns"] == 2.5
     assert slowest == ((2.5, "g3", 4) if first > second else (2.5, "r0", 9))
+
+
+def test_lines_that_never_cross_settle_at_zero(real_design):
+    rows = rising(real_design)
+    for values in rows:
+        for gate in ("g0", "r4"):
+            values[f"settle_{gate}_ns"] = -0.0
+    values, _, _ = figures(rows, real_design)
+    assert str(values["settle_max_ns"]) == "0.0"

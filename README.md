@@ -143,7 +143,7 @@ The bench `cbank` holds the extracted `twd_cbank`, the extracted `twd_decoder` t
 
 The deck runs in two parts.
 
-1. A transient shifts each of the 32 codes in through the chain at a 100 ps clock and pulses `sle`. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The lines get 3.5 ns from the update to settle. The deck then takes each line's least and greatest level over a 0.5 ns window on both decoders, and the time after the update at which the drawn line last lay between 10 % and 90 % of VDDD.
+1. A transient shifts each of the 32 codes in through the chain at a 100 ps clock and pulses `sle`. The scan inputs are digital events that an XSPICE `d_source` reads from `build/benches/cbank_scan.txt`, which `make` writes beside the deck. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The lines get 3.5 ns from the update to settle. The deck then takes each line's least and greatest level over a 0.5 ns window on both decoders, and the time after the update at which the drawn line last lay between 10 % and 90 % of VDDD.
 2. For each code, `altermod` sets the initial state of the chain's latches to the code, and an operating point and an AC analysis at 10 GHz, 40 GHz and 70 GHz follow. The capacitance at 10 GHz and at 70 GHz comes from the top current's part in quadrature with the top voltage. Each branch is read from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the top voltage.
 
 The deck writes one row a code to `cbank.dat`, and `python3 -m bocsizer.post cbank` prints the figures.
@@ -309,7 +309,7 @@ The tool reads gain up to 0.16 dB low and bandwidth up to 7 % high, most at tt a
 | Command | What it does |
 |---|---|
 | `bocsizer summary design/twdriver.toml` | checks the design record and prints the bank values |
-| `bocsizer netlist design/twdriver.toml` | writes the cell schematics into `build/cells/` and the bench decks into `build/benches/` |
+| `bocsizer netlist design/twdriver.toml` | writes the cell schematics into `build/cells/` and the bench decks, with the C bank bench's scan events, into `build/benches/` |
 | `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
 | `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
 | `bocsizer layout design/twdriver.toml twd_scan` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
@@ -328,7 +328,7 @@ A record that cannot be read, has an unknown key, names a kit other than ihp-sg1
 | `bocsizer/layout/` | the KLayout drawings of the cells |
 | `design/twdriver.toml` | the design record |
 | `cells/` | committed copies of the generated schematics |
-| `benches/` | committed copies of the generated bench decks |
+| `benches/` | committed copies of the generated bench decks and of the C bank bench's scan events |
 | `rtl/` | the Verilog of the scan chain and decoder, and its Icarus testbenches |
 | `signoff/` | the sign-off configuration, the copy of the locked specification, and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
