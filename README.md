@@ -354,7 +354,7 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 
 | Step | Measured |
 |---|---|
-| one cbank run, 32 codes on the extracted `twd_cbank` and `twd_decoder` | 210 s at tt, 204 s at slow_hot and 197 s at fast_cold, of one thread each with three runs and a CI run sharing the machine, of which the transient took 136 s to 149 s |
+| one cbank run, 32 codes on the extracted `twd_cbank` and `twd_decoder` | 105 s at tt, 118 s at slow_hot and 110 s at fast_cold, of one thread each with three runs sharing the machine, of which the transient took 71 s to 80 s |
 | one ac run, six extracted stages | 58 s of one thread at slow_hot, about half of it in the operating point |
 | the ac rows, 3 corners by 4 codes | 204 s of the spec check with 6 threads, which also holds the cbank runs |
 | one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
@@ -367,6 +367,6 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
-The cbank run took about 75 s a corner while the XSPICE decoder drove the bank, and it now takes nearly three times that. The transient holds the extracted `twd_decoder`, which Magic extracts as 568 transistors, one a finger, and 1873 wiring capacitors. A Newton iteration then costs about 4.8 ms against about 2 ms on the schematic, and at tt the 32 slots took 11,636 time points and 31,036 iterations. Most of the points follow the breakpoints at the edges of the scan sources, about ten after each one. The window reduction and the 32 operating points and AC analyses take the other 55 s to 60 s. In a CI run the bench runs twelve times, at three corners in the spec check, again in the clean run of the faults check, and for each of the two decoder faults.
+The cbank run took about 75 s a corner while the XSPICE decoder drove the bank, and it now takes about one and a half times that. The transient holds the extracted `twd_decoder`, which Magic extracts as 568 transistors, one a finger, and 1873 wiring capacitors, so a Newton iteration costs about 6 ms against about 2 ms on the schematic. At tt the 32 slots took 4,457 time points and 11,858 iterations. With analog sources on the scan inputs they took 11,636 points and 31,036 iterations, because each breakpoint at a source's edge cost about ten time points, so the deck now reads its scan inputs as digital events. The window reduction and the 32 operating points and AC analyses take the other 31 s to 38 s. In a CI run the bench runs twelve times, at three corners in the spec check, again in the clean run of the faults check, and for each of the two decoder faults.
 
 The transient does not fit the plan's budget. An R_LM run of the 64-symbol pattern with its warm-up covers about 2 ns, which is about 175 s at 88 s a nanosecond. The 12 R_LM runs and the 40 Monte Carlo samples then need about 76 minutes on 2 cores, against 17 minutes planned, and `signoff/pending` holds that as `release:budget:transient`.
