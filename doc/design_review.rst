@@ -44,7 +44,7 @@ Findings of the design review
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
      - Sign-off reads the schematics that ``make`` builds into ``build/cells/``, and ``[[rebuilt]]`` holds the committed copies in ``cells/`` equal to them. Both fault patches edit sources.
-     - The lvs, rebuilt and faults checks of ``signoff run``. The bench decks are built into ``build/benches/`` too, and ``[[rebuilt]]`` holds the copies in ``benches/`` equal to them. The swapped-decoder patch edits the decoder's table in ``bocsizer/banks.py``, ``make`` rebuilds the cbank deck from it, and the faults check finds cbank_monotonic failing. The halved-emitter patch waits for ``twd_core``.
+     - The lvs, rebuilt and faults checks of ``signoff run``. The bench decks and the C bank bench's scan events are built into ``build/benches/`` too, and ``[[rebuilt]]`` holds the copies in ``benches/`` equal to them. The swapped-decoder patch edits the decoder's table in ``bocsizer/banks.py``, ``make`` rebuilds the cbank deck from it, and the faults check finds cbank_monotonic failing. The halved-emitter patch waits for ``twd_core``.
    * - DR-7
      - The gain margin at slow_hot was 0.6 dB with five stages and the R bank near 20 ohm, and each ohm of emitter wiring costs about 0.25 dB.
      - medium

@@ -164,15 +164,15 @@ The deck writes one row a code to `cbank.dat`, and `python3 -m bocsizer.post cba
 
 A line reads high when its least level over the window is above 90 % of VDDD, and low when its greatest level is below 10 %. A line is a mismatch when the drawn one reads neither, when it differs from the XSPICE line, or when the XSPICE line differs from the decoder's table at the code under test. The R bank lines count in `decoder_mismatches` like the C bank lines, but they are counted apart in `decoder_rbank_outputs_checked`, so that `decoder_outputs_checked` counts only the 512 C bank lines that the project's row decoder_coverage asks for. The row decoder_agreement holds `decoder_mismatches` to 0.
 
-In the run `signoff sim signoff/twdriver.toml cbank -j 3`, the rows decoder_agreement, decoder_coverage, cbank_monotonic and cbank_coverage were met at the three corners. The slowest line settled 2.68 ns after the update at slow_hot, 1.72 ns at tt and 1.07 ns at fast_cold, each time `g2` on the way into `ccode` 16. That change flips `c1` to `c4` together. The skew between the input buffers, each a pair of unit inverters, lets lines that should stay high dip to about 0.2 V for about a nanosecond, from 1 ns to 2.5 ns after the update at slow_hot. The window therefore opens 3.5 ns after the update. A bank in use sees these dips whenever such a code is loaded, and the specification sets no bound on them.
+In the run `signoff sim signoff/twdriver.toml cbank -j 3`, the rows decoder_agreement, decoder_coverage, cbank_monotonic and cbank_coverage were met at the three corners. The slowest line settled 2.69 ns after the update at slow_hot, 1.71 ns at tt and 1.07 ns at fast_cold, each time `g2` on the way into `ccode` 16. That change flips `c1` to `c4` together. The skew between the input buffers, each a pair of unit inverters, lets lines that should stay high dip to about 0.2 V for about a nanosecond, from 1 ns to 2.5 ns after the update at slow_hot. The window therefore opens 3.5 ns after the update. A bank in use sees these dips whenever such a code is loaded, and the specification sets no bound on them.
 
 `tests/test_bench.py` runs the deck on the schematic at slow_hot with `ccode` 0 and then 2. The first unit's line `g0` rises from 10 % to 90 % in 581 ps, 1.18 times the hand figure C V / I of 494 ps into the same full load, and settles 1.25 ns after the update. The test holds the ratio between 0.8 and 1.4, as `tests/test_decoder.py` does for the drive bench.
 
 The code map engages the first `ccode >> 1` thermometer units of the fill order, and the small unit when bit 0 is set. It is computed from that rule, not from the decoder's table, so a decoder that swaps two outputs shows up as branch errors even though the total still rises.
 
-After the decoder's figures, the bench reads the applied code back twice, from the drawn lines' windows in the transient and from their levels at each AC analysis's operating point. If either applies a code other than the one under test, or a line is neither high nor low, the bench prints no figure of the bank.
+After the decoder's figures, the bench reads the applied code back twice, from the drawn lines' windows in the transient and from their levels at each AC analysis's operating point. If either applies a code other than the one under test, or a line is neither high nor low, the bench prints no figure of the bank. A missing event file is caught the same way. ngspice reports it and runs on with the chain at its first code, so the later windows apply the wrong code.
 
-The capacitance comes from AC analyses because the transient cannot give it at a bearable cost. The two 10 mV tones that an earlier deck correlated with the top current needed a 0.5 ps step throughout the run, and one iteration of the extracted decoder costs about 5 ms at slow_hot. The AC analysis also reads the settled bank. The tones had read open plates as partly engaged for many nanoseconds after their switches opened, because of the charge that the switches left behind.
+The capacitance comes from AC analyses because the transient cannot give it at a bearable cost. The two 10 mV tones that an earlier deck correlated with the top current needed a 0.5 ps step throughout the run, and one iteration of the extracted decoder costs about 6 ms. The AC analysis also reads the settled bank. The tones had read open plates as partly engaged for many nanoseconds after their switches opened, because of the charge that the switches left behind.
 
 ## The scan bench
 
