@@ -363,10 +363,10 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
 | drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
 | one agreement run, the tool and the extracted ac bench at the default code | 5 s at tt, 73 s at slow_hot and 85 s at fast_cold, of one thread each in a CI run, the tool's part under 1 s |
-| a whole CI run on a clean clone of e766edd, held to 2 cores by `taskset -c 0,1` | 728 s, of which the tests took 79 s, the spec check 419 s and the faults check, three faults, 199 s |
+| a whole CI run on a clean clone of 2177431, held to 2 cores by `taskset -c 0,1` | 1396 s, of which the tests took 94 s, the spec check 609 s and the faults check, four faults, 662 s |
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
-The cbank run took about 75 s a corner while the XSPICE decoder drove the bank, and it now takes about one and a half times that. The transient holds the extracted `twd_decoder`, which Magic extracts as 568 transistors, one a finger, and 1873 wiring capacitors, so a Newton iteration costs about 6 ms against about 2 ms on the schematic. At tt the 32 slots took 4,457 time points and 11,858 iterations. With analog sources on the scan inputs they took 11,636 points and 31,036 iterations, because each breakpoint at a source's edge cost about ten time points, so the deck now reads its scan inputs as digital events. The window reduction and the 32 operating points and AC analyses take the other 31 s to 38 s. In a CI run the bench runs twelve times, at three corners in the spec check, again in the clean run of the faults check, and for each of the two decoder faults.
+The cbank run took about 75 s a corner while the XSPICE decoder drove the bank, and it now takes about one and a half times that. The transient holds the extracted `twd_decoder`, which Magic extracts as 568 transistors, one a finger, and 1873 wiring capacitors, so a Newton iteration costs about 6 ms against about 2 ms on the schematic. At tt the 32 slots took 4,457 time points and 11,858 iterations. With analog sources on the scan inputs they took 11,636 points and 31,036 iterations, because each breakpoint at a source's edge cost about ten time points, so the deck now reads its scan inputs as digital events. The window reduction and the 32 operating points and AC analyses take the other 31 s to 38 s. In a CI run the bench runs twelve times, at three corners in the spec check, again in the clean run of the faults check, and for each of the two decoder faults. CI took 728 s on 2 cores before the bench held the drawn decoder, 1806 s with the decoder and analog scan sources, and 1396 s with digital ones.
 
 The transient does not fit the plan's budget. An R_LM run of the 64-symbol pattern with its warm-up covers about 2 ns, which is about 175 s at 88 s a nanosecond. The 12 R_LM runs and the 40 Monte Carlo samples then need about 76 minutes on 2 cores, against 17 minutes planned, and `signoff/pending` holds that as `release:budget:transient`.
