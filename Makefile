@@ -30,8 +30,8 @@ build/cells/%.spice: $(SOURCES)
 build/benches/%.sp: $(SOURCES)
 	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --bench-out build/benches --bench $*
 
-# Write the C bank bench's scan events, which its deck reads
-build/benches/cbank_scan.txt: $(SOURCES)
+# Write the C bank bench's deck and the scan events that it reads in one run
+build/benches/cbank.sp $(EVENTS) &: $(SOURCES)
 	$(PYTHON) -m bocsizer.cli netlist $(RECORD) --bench-out build/benches --bench cbank
 
 build/gds/%.gds: $(LAYOUT_SOURCES)

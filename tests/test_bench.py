@@ -125,14 +125,16 @@ def test_deck_runs_past_the_last_window(real_design):
     assert "compose rcode values 0 1" in deck
 
 
-def test_no_codes_fails(real_design):
+@pytest.mark.parametrize("writer", [bench.cbank, bench.cbank_events])
+def test_no_codes_fails(real_design, writer):
     with pytest.raises(ValueError, match="at least one code"):
-        bench.cbank(real_design, codes=[])
+        writer(real_design, codes=[])
 
 
-def test_unequal_code_lists_fail(real_design):
+@pytest.mark.parametrize("writer", [bench.cbank, bench.cbank_events])
+def test_unequal_code_lists_fail(real_design, writer):
     with pytest.raises(ValueError, match="2 ccodes and 1 rcodes"):
-        bench.cbank(real_design, codes=[0, 1], rcodes=[4])
+        writer(real_design, codes=[0, 1], rcodes=[4])
 
 
 # Simulation on the schematic
