@@ -55,12 +55,11 @@ def simulation_deck(record, header, netlist):
 
 
 def simulate(record, header, netlist, folder):
-    """Gain and bandwidth of the ac bench, read as its post script reads them."""
+    """The ac bench's figures, read as its post script reads them."""
     device.run_ngspice(simulation_deck(record, header, netlist), folder, "agreement")
     point_rows = post.read_table(Path(folder) / bench.AC_POINT_DATA, bench.ac_point_columns(record))
     sweep_rows = post.read_table(Path(folder) / bench.AC_DATA, ["hz", "response"])
-    figures = dict(post.ac_figures(point_rows, sweep_rows, record))
-    return figures["gain_db"], figures["bw_ghz"], figures["stage_ma"]
+    return dict(post.ac_figures(point_rows, sweep_rows, record))
 
 
 def errors(predicted_gain_db, simulated_gain_db, predicted_bw_ghz, simulated_bw_ghz):
@@ -96,7 +95,8 @@ def run(record_path):
 
     # Simulate the same amplifier
     started = time.perf_counter()
-    gain, bandwidth, current = simulate(record, header, netlist, folder)
+    figures = simulate(record, header, netlist, folder)
+    gain, bandwidth, current = figures["gain_db"], figures["bw_ghz"], figures["stage_ma"]
     print(f"agreement: ngspice {time.perf_counter() - started:.1f} s", file=sys.stderr)
 
     gain_error, bandwidth_error = errors(prediction.gain_db, gain, prediction.bw_ghz, bandwidth)

@@ -1,5 +1,6 @@
 # Distributed amplifier model
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -11,6 +12,10 @@ from bocsizer.extracted import NONE
 
 # Base-emitter voltage of the first device run, before the bias is known
 FIRST_VBE_V = 0.9
+
+# Range and bisection steps of the rppd factor that fits the R bank to its measured value
+FIT_RANGE = (0.25, 4.0)
+FIT_STEPS = 60
 
 
 @dataclass(frozen=True)
@@ -48,29 +53,67 @@ def stages_for(target_db, margin_db, gm_s, z0_ohm):
     return max(1, math.ceil(needed - 1e-9))
 
 
-def rbank_ohm(design, rcode, passives):
-    """The R bank at a corner: every rppd scaled as the reference, switches at the corner's on-resistance."""
+def rbank_ohm(design, rcode, passives, factor=1.0):
+    """The R bank at a corner: every rppd scaled as the reference and by factor, switches at the corner's on-resistance."""
     r = design.rbank
-    conductance = 1 / (banks.rppd_ohm(r.fixed_w_um, r.fixed_l_um) * passives.rppd_scale)
+    conductance = 1 / (banks.rppd_ohm(r.fixed_w_um, r.fixed_l_um) * passives.rppd_scale * factor)
     for branch in banks.rbank_branches(design):
         if rcode >> branch.bit & 1:
-            rppd = banks.rppd_ohm(branch.rppd_w_um, branch.rppd_l_um) * passives.rppd_scale
+            rppd = banks.rppd_ohm(branch.rppd_w_um, branch.rppd_l_um) * passives.rppd_scale * factor
             conductance += 1 / (rppd + passives.switch_on_ohm_um / branch.switch_w_um)
     return 1 / conductance
 
 
-def cbank_elements(net, design, ccode, passives, top, name, parasitics=NONE):
-    """The C bank at a corner: each MIM in series with its switch, on or off, and its plate's wiring."""
+def rbank_fit(design, rcode, passives, target_ohm):
+    """The factor on every R bank rppd that gives the bank target_ohm at DC, found by bisection.
+
+    The device run measures the drawn bank, which differs from the sum of its rppd and switches by a
+    few tenths of a percent. Scaling the rppd keeps the branch model's DC figure on the measured one.
+    """
+    low, high = FIT_RANGE
+    if not rbank_ohm(design, rcode, passives, low) <= target_ohm <= rbank_ohm(design, rcode, passives, high):
+        raise ValueError(f"no rppd factor from {low:g} to {high:g} gives the R bank {target_ohm:g} ohm at rcode {rcode}")
+    for _ in range(FIT_STEPS):
+        middle = (low + high) / 2
+        if rbank_ohm(design, rcode, passives, middle) < target_ohm:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def off_switch(net, node, w_um, ff_um, ohm_um):
+    """An open switch from node to ground: its capacitance, behind its series resistance where one was measured."""
+    if ohm_um > 0:
+        inner = f"{node}_off"
+        net.resistor(node, inner, ohm_um / w_um)
+        node = inner
+    net.capacitor(node, "0", ff_um * w_um)
+
+
+def rbank_elements(net, design, rcode, passives, factor, top, name):
+    """The R bank at a corner: the fixed rppd, and each branch's rppd in series with its switch, on or off."""
+    r = design.rbank
+    net.resistor(top, "0", banks.rppd_ohm(r.fixed_w_um, r.fixed_l_um) * passives.rppd_scale * factor)
+    for branch in banks.rbank_branches(design):
+        middle = f"{name}_{branch.bit}"
+        net.resistor(top, middle, banks.rppd_ohm(branch.rppd_w_um, branch.rppd_l_um) * passives.rppd_scale * factor)
+        if rcode >> branch.bit & 1:
+            net.resistor(middle, "0", passives.switch_on_ohm_um / branch.switch_w_um)
+        else:
+            off_switch(net, middle, branch.switch_w_um, passives.switch_off_ff_um, passives.switch_off_ohm_um)
+
+
+def cbank_elements(net, design, ccode, passives, top, name):
+    """The C bank at a corner: each MIM in series with its switch, on or off."""
     engaged = banks.code_map(design, ccode)
     for unit in banks.cbank_units(design):
         plate = f"{name}_{unit.index}"
         net.capacitor(top, plate, banks.cmim_ff(unit.side_um, unit.side_um) * passives.cmim_scale)
-        if parasitics.plate_ff(unit.index) > 0:
-            net.capacitor(plate, "0", parasitics.plate_ff(unit.index))
         if unit.index in engaged:
             net.resistor(plate, "0", passives.switch_on_ohm_um / unit.switch_w_um)
         else:
-            net.capacitor(plate, "0", banks.switch_off_ff(design, unit.switch_w_um))
+            off_switch(net, plate, unit.switch_w_um, passives.switch_off_ff_um, passives.switch_off_ohm_um)
 
 
 def cbank_capacitance_ff(design, ccode, passives, hz):
@@ -82,19 +125,80 @@ def cbank_capacitance_ff(design, ccode, passives, hz):
     return y.imag / stage.omega(hz) * 1e15
 
 
-def stage_elements(net, design, point, ccode, bank_ohm, parasitics):
+def drawn_emitter(design, network, passives, ccode, rcode, factor, hz):
+    """The extracted emitter side of both halves, reduced to the admittance that one Q2 emitter sees in
+    differential mode, one a frequency. The emitters are the network's ports, every other net is free."""
+    levels = {f"g{k}": on for k, on in enumerate(banks.gate_levels(design, ccode))}
+    levels.update({f"r{bit}": bool(rcode >> bit & 1) for bit in range(design.rbank.bits)})
+    for drain, _, gate, _ in network.switches:
+        if gate not in levels:
+            raise extracted.ExtractedError(f"a switch on {drain} takes gate line {gate}, which no code sets")
+    values = (passives.rppd_scale * factor, passives.cmim_scale, passives.switch_on_ohm_um, passives.switch_off_ff_um,
+              passives.switch_off_ohm_um)
+    return _drawn_emitter(network, tuple(sorted(levels.items())), values, tuple(hz))
+
+
+def forget_reductions():
+    """Drop the kept emitter reductions, so that the next prediction makes its own."""
+    _drawn_emitter.cache_clear()
+
+
+# Keep the reductions, since a sizing search asks for the same corner and code at every candidate
+@functools.lru_cache(maxsize=64)
+def _drawn_emitter(network, levels, values, hz):
+    rppd_scale, cmim_scale, on_ohm_um, off_ff_um, off_ohm_um = values
+    levels = dict(levels)
+    net = stage.Network()
+    node = lambda name: "0" if name in network.grounds else name
+    for name in network.emitters:
+        net.index(name)
+
+    # Stamp the wiring, the rppd and MIMs, then each switch as its gate line sets it
+    for a, b, ohm in network.resistors:
+        net.resistor(node(a), node(b), ohm)
+    for a, b, ff in network.capacitors:
+        net.capacitor(node(a), node(b), ff)
+    for a, b, w_um, l_um in network.rppd:
+        net.resistor(node(a), node(b), banks.rppd_ohm(w_um, l_um) * rppd_scale)
+    for a, b, w_um, l_um in network.mims:
+        net.capacitor(node(a), node(b), banks.cmim_ff(w_um, l_um) * cmim_scale)
+    for drain, source, gate, w_um in network.switches:
+        if levels[gate]:
+            net.resistor(node(drain), node(source), on_ohm_um / w_um)
+        else:
+            for terminal in (drain, source):
+                if node(terminal) != "0":
+                    off_switch(net, node(terminal), w_um, off_ff_um, off_ohm_um)
+
+    # Fold the two emitters into the differential half
+    y = net.reduce(list(network.emitters), list(hz))
+    half = ((y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 2)[:, None, None]
+    half.setflags(write=False)
+    return half
+
+
+def emitter_elements(net, design, passives, ccode, rcode, bank_ohm, parasitics, hz, node, emitter_ph=0.0):
+    """The emitter network from node to ground: the banks as the record draws them, or the extracted
+    emitter side, behind the emitter path's inductance when it is asked for."""
+    bank = node
+    if emitter_ph > 0:
+        bank = f"{node}_path"
+        net.inductor(node, bank, emitter_ph)
+    factor = rbank_fit(design, rcode, passives, bank_ohm)
+    if parasitics.emitter is None:
+        rbank_elements(net, design, rcode, passives, factor, bank, "branch")
+        cbank_elements(net, design, ccode, passives, bank, "plate")
+    else:
+        net.table([bank], drawn_emitter(design, parasitics.emitter, passives, ccode, rcode, factor, hz))
+
+
+def stage_elements(net, design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph=0.0):
     """One half-stage: Q2 under Q1, its emitter network and Q1's base network, between two taps."""
     cell = design.cell
     stage.npn_elements(net, point.q2, "middle", "base", "emitter", "q2")
     stage.npn_elements(net, point.q1, "collector", "cascode", "middle", "q1")
 
-    # Emitter network, behind its wiring
-    bank = "emitter"
-    if parasitics.emitter_wiring_ac_ohm > 0:
-        bank = "bank"
-        net.resistor("emitter", bank, parasitics.emitter_wiring_ac_ohm)
-    net.resistor(bank, "0", bank_ohm)
-    cbank_elements(net, design, ccode, point.passives, bank, "plate", parasitics)
+    emitter_elements(net, design, point.passives, ccode, rcode, bank_ohm, parasitics, hz, "emitter", emitter_ph)
 
     # Cascode base: damping to VCAS and decoupling to ground
     damping = banks.rppd_ohm(cell.damp_w_um, cell.damp_l_um) * point.passives.rppd_scale
@@ -116,12 +220,12 @@ def stage_elements(net, design, point, ccode, bank_ohm, parasitics):
             net.capacitor(a, b, ff)
 
 
-def stage_two_port(design, point, ccode, bank_ohm, parasitics, hz):
+def stage_two_port(design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph=0.0):
     """Admittance matrices of one half-stage between its base tap and its collector tap, one a frequency."""
     net = stage.Network()
     net.index("base")
     net.index("collector")
-    stage_elements(net, design, point, ccode, bank_ohm, parasitics)
+    stage_elements(net, design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph)
     return net.reduce(["base", "collector"], hz)
 
 
@@ -168,9 +272,9 @@ def gains(design, cell, hz):
     return list(2 * np.abs(volts[:, net.nodes["out"]]))
 
 
-def response(design, point, ccode, bank_ohm, parasitics, hz):
-    """Differential gain of the amplifier of half-stages at one operating point, C bank code and R bank value."""
-    return gains(design, stage_two_port(design, point, ccode, bank_ohm, parasitics, hz), hz)
+def response(design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph=0.0):
+    """Differential gain of the amplifier of half-stages at one operating point, code and R bank value."""
+    return gains(design, stage_two_port(design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph), hz)
 
 
 def sweep_hz(per_decade=None):
@@ -258,14 +362,15 @@ def operating_point(design, corner, header, rcode, folder, netlist=None, rbank_s
 def nominal_passives(design):
     """The passives as the record states them, at tt and 27 C."""
     return device.Passives(rppd_ohm=0.0, rppd_scale=1.0, switch_on_ohm_um=design.devices.switch_on_ohm_um,
-                           cmim_ff=0.0, cmim_scale=1.0)
+                           cmim_ff=0.0, cmim_scale=1.0, switch_off_ff_um=design.devices.switch_off_ff_per_um)
 
 
-def predict(design, corner, header, ccode, rcode, folder, netlist=None, hz=None, rbank_scale=1.0):
-    """Gain and bandwidth at one corner and code, with the R bank optionally scaled from its drawn values."""
+def predict(design, corner, header, ccode, rcode, folder, netlist=None, hz=None, rbank_scale=1.0, emitter_ph=0.0):
+    """Gain and bandwidth at one corner and code, with the R bank optionally scaled from its drawn values
+    and the emitter path's inductance optionally in series with each Q2 emitter."""
     bias, point, parasitics = operating_point(design, corner, header, rcode, folder, netlist, rbank_scale)
     hz = list(hz or sweep_hz())
-    values = response(design, point, ccode, bias.bank_ohm, parasitics, hz)
+    values = response(design, point, ccode, rcode, bias.bank_ohm, parasitics, hz, emitter_ph)
     corner_hz = bandwidth_hz(hz, values)
     return Prediction(corner.name, ccode, rcode, bias, point, parasitics, 20 * math.log10(values[0]),
                       (corner_hz or float("nan")) / 1e9, tuple(hz), tuple(values))

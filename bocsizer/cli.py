@@ -103,7 +103,7 @@ def size(args):
             corners = [c for c in corners if c.name in args.corner]
         progress = lambda text: print(text, file=sys.stderr)
         print(sizing.size(record, corners, args.work, args.netlist, sizing.read_rows(args.limits),
-                          not args.no_search, progress))
+                          not args.no_search, progress, args.emitter_path))
     except (design.DesignError, device.DeviceError, extracted.ExtractedError, sizing.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -131,6 +131,8 @@ def main(argv=None):
     sizing_parser.add_argument("--corner", action="append", help="a corner of the specification; all by default")
     sizing_parser.add_argument("--limits", default=str(device.LIMITS), help="the specification's corners and rows")
     sizing_parser.add_argument("--no-search", action="store_true", help="print the figures only, with no proposal")
+    sizing_parser.add_argument("--emitter-path", action="store_true",
+                               help="put the record's emitter_path_ph in series with each Q2 emitter")
     sizing_parser.add_argument("--work", default="build/size", help="folder of the device runs and their cache")
 
     layout = commands.add_parser("layout", help="draw one cell with klayout")

@@ -23,6 +23,7 @@ NPN_NX = range(1, 11)
 # Tolerances of the record's targets
 UNIT_TARGET_TOLERANCE = 0.02
 SPAN_TOLERANCE = 0.01
+LINE_TOLERANCE = 0.05
 
 SCHEMA = {
     "": {"kit": str},
@@ -312,6 +313,18 @@ def check(design):
     for key in ("series_ohm", "base_c_ff", "collector_c_ff", "padding_ff", "stage_input_ff", "stage_output_ff"):
         if line.values[key] < 0:
             raise DesignError(f"{path}: [line] {key} must not be negative")
+
+    # Line impedance of each section on its tap
+    taps = (("base", line.base_l_ph, line.stage_input_ff + line.base_c_ff),
+            ("collector", line.collector_l_ph, line.stage_output_ff + line.collector_c_ff + line.padding_ff))
+    for name, l_ph, tap_ff in taps:
+        if tap_ff <= 0:
+            raise DesignError(f"{path}: [line] the {name} line has no tap capacitance")
+        impedance = math.sqrt(l_ph / tap_ff * 1e3)
+        if abs(impedance / line.z0_ohm - 1) > LINE_TOLERANCE:
+            raise DesignError(
+                f"{path}: [line] the {name} line gives {impedance:.2f} ohm ({l_ph:g} pH on {tap_ff:g} fF), "
+                f"more than {LINE_TOLERANCE:.0%} from z0_ohm {line.z0_ohm:g}")
 
 
 def replica_ratio(design):

@@ -20,6 +20,8 @@ REFERENCE_RPPD = (1.0, 4.225)
 REFERENCE_SWITCH = (4.0, 0.13)
 REFERENCE_CMIM_UM = 1.64
 SWITCH_DRAIN_V = 0.01
+OFF_SWITCH_HZ = 10e9
+OFF_SWITCH_NAMES = ("switch_off_f", "switch_off_ohm")
 
 NPN_VALUES = ("ic", "ib", "gm", "go", "gpi", "gmu", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
 NPN_MODEL = ("re", "rcx", "rci", "rbx", "cbeo", "cbco", "xre", "xrb", "xrc", "tnom")
@@ -110,6 +112,8 @@ class Passives:
     cmim_ff: float
     cmim_scale: float
     resistors: dict = field(default_factory=dict)
+    switch_off_ff_um: float = 0.0
+    switch_off_ohm_um: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -167,7 +171,8 @@ def point_deck(header, biases, gate_v, resistors=None):
     """One deck: each npn13G2 held at its bias by an emitter current and a collector that follows the emitter.
 
     Each entry of resistors holds deck lines that place one resistive network between node NAME_top
-    and ground, whose resistance the deck measures at a small voltage.
+    and ground, whose resistance the deck measures at a small voltage. The off switch's drain sits at
+    the Q2 emitter's level, where an open bank branch rests.
     """
     resistors = resistors or {}
     lines = ["* device parameters", header.strip(), ""]
@@ -182,12 +187,15 @@ def point_deck(header, biases, gate_v, resistors=None):
         ]
     w, l = REFERENCE_RPPD
     sw, sl = REFERENCE_SWITCH
+    off_v = biases["q2"].emitter_v if "q2" in biases else SWITCH_DRAIN_V
     lines += [
         f"Vrppd rppd 0 {SWITCH_DRAIN_V}",
         f"Xrppd rppd 0 0 rppd w={w}u l={l}u",
         f"Vgate gate 0 {gate_v:.6g}",
         f"Vdrain drain 0 {SWITCH_DRAIN_V}",
         f"Xswitch drain gate 0 0 sg13_lv_nmos w={sw}u l={sl}u",
+        f"Voff off_drain 0 {off_v:.6g} ac 1",
+        f"Xoff off_drain 0 0 0 sg13_lv_nmos w={sw}u l={sl}u",
         f"Xcmim plate 0 cap_cmim w={REFERENCE_CMIM_UM}u l={REFERENCE_CMIM_UM}u",
         "Vplate plate 0 0",
     ]
@@ -217,7 +225,15 @@ def point_deck(header, biases, gate_v, resistors=None):
         "let cmim_f = @c.xcmim.c1[capacitance]",
     ]
     lines += [f"let {name}_ohm = -{SWITCH_DRAIN_V} / i(Vresistor_{name})" for name in resistors]
-    lines += [f"print {name}" for name in point_names(biases, resistors)]
+    lines += [f"print {name}" for name in point_names(biases, resistors) if name not in OFF_SWITCH_NAMES]
+
+    # Read the off switch as a capacitance in series with a resistance, after the printed operating point
+    lines += [
+        f"ac lin 1 {OFF_SWITCH_HZ:g} {OFF_SWITCH_HZ:g}",
+        f"let switch_off_f = -imag(i(Voff)) / (2 * pi * {OFF_SWITCH_HZ:g})",
+        "let switch_off_ohm = -real(i(Voff)) / imag(i(Voff))^2",
+        *[f"print {name}" for name in OFF_SWITCH_NAMES],
+    ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -227,7 +243,7 @@ def point_names(devices, resistors=()):
     for q in devices:
         names += [f"{q}_{v}" for v in NPN_VALUES + NPN_MODEL]
         names += [f"{q}_vce", f"{q}_terminal", f"{q}_rise", f"{q}_rsub", f"{q}_csub"]
-    return names + ["rppd_ohm", "switch_ohm", "cmim_f"]
+    return names + ["rppd_ohm", "switch_ohm", "cmim_f", *OFF_SWITCH_NAMES]
 
 
 def parse_printed(text, names):
@@ -268,8 +284,9 @@ def npn(values, prefix, bias, ambient_c):
 
 def passives(values, resistors=()):
     w, l = REFERENCE_RPPD
-    if values["rppd_ohm"] <= 0 or values["switch_ohm"] <= 0 or values["cmim_f"] <= 0:
-        raise DeviceError("the reference rppd, switch or MIM reads a value that is not positive")
+    if min(values["rppd_ohm"], values["switch_ohm"], values["cmim_f"], values["switch_off_f"],
+           values["switch_off_ohm"]) <= 0:
+        raise DeviceError("the reference rppd, switch, off switch or MIM reads a value that is not positive")
     for name in resistors:
         if values[f"{name}_ohm"] <= 0:
             raise DeviceError(f"the {name} network reads {values[f'{name}_ohm']:g} ohm")
@@ -278,7 +295,9 @@ def passives(values, resistors=()):
         rppd_ohm=values["rppd_ohm"], rppd_scale=values["rppd_ohm"] / banks.rppd_ohm(w, l),
         switch_on_ohm_um=values["switch_ohm"] * REFERENCE_SWITCH[0],
         cmim_ff=cmim, cmim_scale=cmim / banks.cmim_ff(REFERENCE_CMIM_UM, REFERENCE_CMIM_UM),
-        resistors={name: values[f"{name}_ohm"] for name in resistors})
+        resistors={name: values[f"{name}_ohm"] for name in resistors},
+        switch_off_ff_um=values["switch_off_f"] * 1e15 / REFERENCE_SWITCH[0],
+        switch_off_ohm_um=values["switch_off_ohm"] * REFERENCE_SWITCH[0])
 
 
 def run_ngspice(deck, folder, name):

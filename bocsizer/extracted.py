@@ -20,6 +20,11 @@ HALF_NODES = {
 }
 SIDE_NET = {net: (node, sign) for node, nets in HALF_NODES.items() for net, sign in zip(nets, (1, -1))}
 GROUND = "gnd"
+
+# Nets of the drawn emitter side: both emitters, the bank instances' own nets, gnd and the gate lines
+EMITTER_GROUPS = ("ep", "en", GROUND)
+BANK_PREFIXES = ("xcbp_", "xcbn_", "xrbp_", "xrbn_")
+GATE_LINE = re.compile(r"[gr]\d+")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
 
@@ -38,16 +43,28 @@ class Cell:
 
 
 @dataclass(frozen=True)
+class EmitterNetwork:
+    """The drawn emitter side of both halves, element by element on the extracted nets.
+
+    Switches are (drain, source, gate line, width in um); rppd and MIMs are (a, b, w_um, l_um).
+    The nets in grounds are the cell's ports that the bench holds at AC ground.
+    """
+    emitters: tuple
+    grounds: frozenset
+    resistors: tuple
+    capacitors: tuple
+    rppd: tuple
+    mims: tuple
+    switches: tuple
+
+
+@dataclass(frozen=True)
 class Parasitics:
-    """What the tool adds to the schematic's half-stage: node capacitances and emitter wiring."""
+    """What the tool adds to the schematic's half-stage: node capacitances, emitter wiring and the drawn emitter side."""
     capacitances: tuple = ()
     emitter_wiring_dc_ohm: float = 0.0
     emitter_wiring_ac_ohm: float = 0.0
-    plates: tuple = ()
-
-    def plate_ff(self, unit):
-        """Capacitance from one C bank unit's bottom plate to ground, averaged over the two sides."""
-        return sum(ff for index, ff in self.plates if index == unit)
+    emitter: EmitterNetwork = None
 
     def total_ff(self, node):
         """Capacitance at one half-circuit node to every other node, as the differential half sees it."""
@@ -161,10 +178,13 @@ def capacitances(cell):
     """Wiring capacitances mapped onto the half-circuit, each at half weight since both sides are summed.
 
     A capacitor between nodes of opposite sides becomes an anti-capacitor: in differential mode its
-    far end moves opposite to its near end.
+    far end moves opposite to its near end. Capacitors with both ends on the emitter side belong to
+    the emitter network instead.
     """
     totals = {}
     for a, b, farads in cell.capacitors:
+        if on_emitter_side(a, cell.ports) and on_emitter_side(b, cell.ports):
+            continue
         ends = [SIDE_NET.get(group(a)), SIDE_NET.get(group(b))]
         ends = [end for end in ends if end is not None]
         if not ends:
@@ -178,24 +198,60 @@ def capacitances(cell):
     return tuple((u, v, anti, ff) for (u, v, anti), ff in sorted(totals.items(), key=str))
 
 
-def plate_capacitances(cell):
-    """Wiring capacitance of each C bank unit's bottom plate, to every net but its own emitter, at half weight.
+def on_emitter_side(net, ports):
+    """Whether an extracted net belongs to the emitter network: an emitter, a bank's own net, gnd or a gate line."""
+    name = group(net)
+    if name in EMITTER_GROUPS or name.startswith(BANK_PREFIXES):
+        return True
+    return name in ports and GATE_LINE.fullmatch(name) is not None
 
-    The bottom plates are the nets xcbp_cbK and xcbn_cbK of the drawn banks. Their capacitance to the
-    emitter sits on the emitter already; the rest, to ground, the gates and the next plates, is taken to ground.
-    """
-    totals = {}
-    for a, b, farads in cell.capacitors:
-        for near, far in ((a, b), (b, a)):
-            match = re.fullmatch(r"xcb([pn])_cb(\d+)", group(near))
-            if match is None:
-                continue
-            side = 0 if match.group(1) == "p" else 1
-            if group(far) == HALF_NODES["emitter"][side]:
-                continue
-            unit = int(match.group(2))
-            totals[unit] = totals.get(unit, 0.0) + farads * 1e15 / 2
-    return tuple(sorted(totals.items()))
+
+def multiplier(params, where):
+    count = value(params.get("m", "1"))
+    if count <= 0 or count != round(count):
+        raise ExtractedError(f"{where} has m={params['m']}")
+    return int(count)
+
+
+def emitter_network(cell):
+    """The emitter side of both halves as drawn: its wiring resistors and capacitors, the R bank's rppd,
+    the C bank's MIMs and the switches of both banks, each on its own extracted nets."""
+    ports = set(cell.ports)
+    side = lambda net: on_emitter_side(net, ports)
+    resistors = tuple((a, b, ohm) for a, b, ohm in cell.resistors if side(a) and side(b) and 0 < ohm < 1e12)
+    capacitors = tuple((a, b, farads * 1e15) for a, b, farads in cell.capacitors if side(a) and side(b))
+    rppd, mims, switches, emitters = [], [], [], {}
+    for kind, nets, params in cell.devices:
+        where = f"{kind} on {' '.join(nets)}"
+        if kind == "npn13g2":
+            if len(nets) >= 3 and group(nets[1]) in HALF_NODES["base"]:
+                emitters[group(nets[1])] = nets[2]
+            continue
+        # Leave devices that meet the emitter side only at gnd, such as the decoupling MIMs
+        if not any(side(net) and group(net) != GROUND for net in nets):
+            continue
+        try:
+            if kind == "rppd" and side(nets[0]) and side(nets[1]):
+                for _ in range(multiplier(params, where)):
+                    rppd.append((nets[0], nets[1], value(params["w"]) * 1e6, value(params["l"]) * 1e6))
+            elif kind == "cap_cmim" and side(nets[0]) and side(nets[1]):
+                for _ in range(multiplier(params, where)):
+                    mims.append((nets[0], nets[1], value(params["w"]) * 1e6, value(params["l"]) * 1e6))
+            elif kind == "sg13_lv_nmos" and side(nets[0]) and side(nets[2]):
+                gate = group(nets[1])
+                if gate not in ports or GATE_LINE.fullmatch(gate) is None:
+                    raise ExtractedError(f"{where} is not switched by a gate line")
+                switches.append((nets[0], nets[2], gate, value(params["w"]) * 1e6 * multiplier(params, where)))
+            else:
+                raise ExtractedError(f"{where} reaches the emitter side but is not a bank device")
+        except (KeyError, IndexError):
+            raise ExtractedError(f"{where} lacks a net, w or l") from None
+    missing = [base for base in HALF_NODES["base"] if base not in emitters]
+    if missing:
+        raise ExtractedError(f"{cell.name} has no Q2 on base {' '.join(missing)}")
+    grounds = frozenset(net for net in ports if net == GROUND or GATE_LINE.fullmatch(net))
+    return EmitterNetwork(tuple(emitters[base] for base in HALF_NODES["base"]), grounds, resistors, capacitors,
+                          tuple(rppd), tuple(mims), tuple(switches))
 
 
 def emitter_resistance(cell, design, passives, rcode):
@@ -261,4 +317,4 @@ def parasitics(path, design, passives, rcode, bank_ohm):
     """Parasitics of the extracted cell at one code, with bank_ohm the schematic R bank at the corner."""
     cell = read_cell(path)
     common, differential = emitter_resistance(cell, design, passives, rcode)
-    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm, plate_capacitances(cell))
+    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm, emitter_network(cell))

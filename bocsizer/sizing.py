@@ -40,6 +40,8 @@ class Outcome:
     iref_ma: float
     line_ph: float
     padding_ff: float
+    stage_input_ff: float
+    stage_output_ff: float
     gain_db: float
     gain_at: str
     bw_ghz: float
@@ -87,13 +89,13 @@ def search_hz():
     return amplifier.sweep_hz(SEARCH_PER_DECADE)
 
 
-def evaluate(record, corners, headers, folder, netlist, codes=EXTREME_CODES, hz=None, rbank_scale=1.0):
+def evaluate(record, corners, headers, folder, netlist, codes=EXTREME_CODES, hz=None, rbank_scale=1.0, emitter_ph=0.0):
     """Predictions at every corner and code."""
     predictions = []
     for corner in corners:
         for ccode, rcode in codes:
             predictions.append(amplifier.predict(record, corner, headers[corner.name], ccode, rcode,
-                                                 Path(folder) / corner.name, netlist, hz, rbank_scale))
+                                                 Path(folder) / corner.name, netlist, hz, rbank_scale, emitter_ph))
     return predictions
 
 
@@ -102,8 +104,9 @@ def outcome(record, corners, predictions):
     weakest_gain = least(predictions, lambda p: p.gain_db)
     narrowest = least(predictions, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
     power = max(power_w(record, by_name[p.corner], p.bias) for p in predictions)
-    return Outcome(record.amplifier.stages, record.amplifier.iref_ma, record.line.base_l_ph, record.line.padding_ff,
-                   weakest_gain.gain_db, where(weakest_gain), narrowest.bw_ghz, where(narrowest),
+    ln = record.line
+    return Outcome(record.amplifier.stages, record.amplifier.iref_ma, ln.base_l_ph, ln.padding_ff, ln.stage_input_ff,
+                   ln.stage_output_ff, weakest_gain.gain_db, where(weakest_gain), narrowest.bw_ghz, where(narrowest),
                    max(peaking_db(p) for p in predictions), power)
 
 
@@ -113,30 +116,41 @@ def peaking_db(prediction):
     return 20 * math.log10(max(inside) / prediction.response[0])
 
 
-def stage_figures(record, point, ccode, bank_ohm, parasitics):
+def stage_figures(record, point, ccode, rcode, bank_ohm, parasitics):
     """Effective gm at the midband frequency, and input capacitance, output capacitance and input
     conductance at STAGE_HZ, of one half-stage, from one two-port."""
-    midband, upper = amplifier.stage_two_port(record, point, ccode, bank_ohm, parasitics, [MIDBAND_HZ, STAGE_HZ])
+    midband, upper = amplifier.stage_two_port(record, point, ccode, rcode, bank_ohm, parasitics, [MIDBAND_HZ, STAGE_HZ])
     w = stage.omega(STAGE_HZ)
     return abs(midband[1, 0]), upper[0, 0].imag / w * 1e15, upper[1, 1].imag / w * 1e15, upper[0, 0].real * 1e3
 
 
 def matched_line(record, corner, header, folder, netlist):
-    """Section inductance that makes the loaded base line z0 (3.1-2), the collector padding that gives
-    the collector line the same tap capacitance and so the same delay, and the effective gm, all at
-    the default code."""
+    """The line entries that match the loaded base line to z0 (3.1-2) and pad the collector line to the
+    same tap capacitance and so the same delay, with the stage capacitances that they rest on, and the
+    effective gm, all at the default code."""
     ln = record.line
     bias, point, parasitics = amplifier.operating_point(record, corner, header, banks.DEFAULT_RCODE,
                                                         Path(folder) / corner.name, netlist)
-    gm, cin, cout, _ = stage_figures(record, point, banks.DEFAULT_CCODE, bias.bank_ohm, parasitics)
+    gm, cin, cout, _ = stage_figures(record, point, banks.DEFAULT_CCODE, banks.DEFAULT_RCODE, bias.bank_ohm, parasitics)
+    cin, cout = round(cin, 1), round(cout, 1)
     base_c = ln.base_c_ff + cin
-    padding = max(0.0, base_c - ln.collector_c_ff - cout)
-    return round(line.matched_inductance_ph(ln.z0_ohm, base_c), 1), round(padding, 1), gm
+    inductance = round(line.matched_inductance_ph(ln.z0_ohm, base_c), 1)
+    padding = round(max(0.0, base_c - ln.collector_c_ff - cout), 1)
+    entries = {"base_l_ph": inductance, "collector_l_ph": inductance, "padding_ff": padding,
+               "stage_input_ff": cin, "stage_output_ff": cout}
+    return entries, gm
 
 
-def candidate(record, stages, iref_ma, line_ph, padding_ff):
+def candidate(record, stages, iref_ma, entries):
+    """The record with another stage count, IREF and line entries."""
     record = design.changed(record, "amplifier", stages=stages, iref_ma=iref_ma)
-    return design.changed(record, "line", base_l_ph=line_ph, collector_l_ph=line_ph, padding_ff=padding_ff)
+    return design.changed(record, "line", **entries)
+
+
+def line_entries(result):
+    """The line entries of an outcome, as candidate takes them."""
+    return {"base_l_ph": result.line_ph, "collector_l_ph": result.line_ph, "padding_ff": result.padding_ff,
+            "stage_input_ff": result.stage_input_ff, "stage_output_ff": result.stage_output_ff}
 
 
 def meets(result, rows):
@@ -155,7 +169,7 @@ def least_stages(gain_of, floor_db, first, last=STAGES_MAX):
     raise SizingError(f"no stage count from {first} to {last} reaches {floor_db:g} dB")
 
 
-def propose(record, corners, headers, folder, netlist, rows, progress=print):
+def propose(record, corners, headers, folder, netlist, rows, progress=print, emitter_ph=0.0):
     """Matched lines, the least stage count that keeps the gain margin, and IREF nearest the record's
     that also keeps the bandwidth row, all at the worst corner and code."""
     typical = next((c for c in corners if c.name == "tt"), corners[0])
@@ -164,12 +178,14 @@ def propose(record, corners, headers, folder, netlist, rows, progress=print):
     results = {}
     for scale in IREF_STEPS:
         iref = round(record.amplifier.iref_ma * scale, 4)
-        at_bias = candidate(record, record.amplifier.stages, iref, record.line.base_l_ph, record.line.padding_ff)
-        inductance, padding, gm = matched_line(at_bias, typical, headers[typical.name], folder, netlist)
+        at_bias = design.changed(record, "amplifier", iref_ma=iref)
+        entries, gm = matched_line(at_bias, typical, headers[typical.name], folder, netlist)
+        inductance, padding = entries["base_l_ph"], entries["padding_ff"]
 
         def gain_of(stages):
-            trial = candidate(record, stages, iref, inductance, padding)
-            result = outcome(trial, corners, evaluate(trial, corners, headers, folder, netlist, hz=hz))
+            trial = candidate(record, stages, iref, entries)
+            result = outcome(trial, corners, evaluate(trial, corners, headers, folder, netlist, hz=hz,
+                                                      emitter_ph=emitter_ph))
             results[(iref, stages)] = result
             progress(f"size: IREF {iref:g} mA, {inductance:g} pH, {padding:g} fF, {stages} stages: "
                      f"gain {result.gain_db:.2f} dB, bandwidth {result.bw_ghz:.1f} GHz, "
@@ -187,12 +203,13 @@ def propose(record, corners, headers, folder, netlist, rows, progress=print):
     raise SizingError("no IREF from 0.7 to 1.3 times the record's keeps both rows with matched lines")
 
 
-def rbank_span(record, corners, headers, folder, netlist, rows):
+def rbank_span(record, corners, headers, folder, netlist, rows, emitter_ph=0.0):
     """The R bank scales that keep the gain margin and the bandwidth row at every corner and extreme code."""
     hz = search_hz()
     usable = []
     for scale in RBANK_SCALES:
-        predictions = evaluate(record, corners, headers, folder, netlist, hz=hz, rbank_scale=scale)
+        predictions = evaluate(record, corners, headers, folder, netlist, hz=hz, rbank_scale=scale,
+                               emitter_ph=emitter_ph)
         if meets(outcome(record, corners, predictions), rows):
             usable.append(scale)
     return usable
@@ -207,7 +224,8 @@ def stage_lines(record, prediction):
     ce = amplifier.cbank_capacitance_ff(record, prediction.ccode, prediction.point.passives, STAGE_HZ)
     w = stage.omega(STAGE_HZ)
     cpi = (q2.cbe_ff + q2.cbex_ff) * 1e-15
-    gm, cin, cout, gin = stage_figures(record, prediction.point, prediction.ccode, bank, prediction.parasitics)
+    gm, cin, cout, gin = stage_figures(record, prediction.point, prediction.ccode, prediction.rcode, bank,
+                                       prediction.parasitics)
     thesis_gm = stage.rc_degenerated_gm(q2.gm_s, cpi, q2.rb_ohm, degeneration, ce * 1e-15, stage.omega(MIDBAND_HZ))
     thesis_cin = stage.degenerated_input_capacitance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e15
     thesis_gin = stage.degenerated_input_conductance(cpi, q2.gm_s, q2.rb_ohm, degeneration, w) * 1e3
@@ -235,13 +253,30 @@ def stage_lines(record, prediction):
     ]
 
 
-def size(record, corners, folder, netlist=None, rows=None, search=True, progress=print):
-    """The sizing report: figures at each corner and extreme code, then the proposal beside the record."""
+def emitter_path_line(record, corners, headers, folder, netlist, predictions):
+    """The worst bandwidth with the emitter-path inductance against the worst without it."""
+    without = evaluate(record, corners, headers, folder, netlist)
+    narrowest = lambda found: least(found, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
+    worst_with, worst_without = narrowest(predictions), narrowest(without)
+    same = next(p for p in without if (p.corner, p.ccode, p.rcode) ==
+                (worst_with.corner, worst_with.ccode, worst_with.rcode))
+    return (f"emitter path {record.cell.emitter_path_ph:g} pH: worst bandwidth {worst_with.bw_ghz:.1f} GHz "
+            f"({where(worst_with)}), where {same.bw_ghz:.1f} GHz without it; worst without it "
+            f"{worst_without.bw_ghz:.1f} GHz ({where(worst_without)})")
+
+
+def size(record, corners, folder, netlist=None, rows=None, search=True, progress=print, emitter_path=False):
+    """The sizing report: figures at each corner and extreme code, then the proposal beside the record.
+
+    With emitter_path, each Q2 emitter meets its network through the record's emitter-path inductance,
+    and the report compares the worst bandwidth with and without it.
+    """
+    emitter_ph = record.cell.emitter_path_ph if emitter_path else 0.0
     rows = rows or read_rows()
     headers = {c.name: device.corner_header(c) for c in corners}
     lines = [f"sizing of {record.path} at {', '.join(c.name for c in corners)}"
              + (f", with the parasitics of {netlist}" if netlist else ", schematic only"), ""]
-    predictions = evaluate(record, corners, headers, folder, netlist)
+    predictions = evaluate(record, corners, headers, folder, netlist, emitter_ph=emitter_ph)
     for prediction in predictions:
         lines += stage_lines(record, prediction)
     current = outcome(record, corners, predictions)
@@ -249,8 +284,11 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
                   f"worst bandwidth {current.bw_ghz:.1f} GHz ({current.bw_at}), peaking up to {current.peaking_db:.2f} dB, "
                   f"power up to {current.power_w:.3f} W"]
 
+    if emitter_path:
+        lines.append(emitter_path_line(record, corners, headers, folder, netlist, predictions))
+
     # Compare with the lossless count of 3.1-1 at the least effective gm
-    gms = [stage_figures(record, p.point, p.ccode, p.bias.bank_ohm, p.parasitics)[0] for p in predictions]
+    gms = [stage_figures(record, p.point, p.ccode, p.rcode, p.bias.bank_ohm, p.parasitics)[0] for p in predictions]
     gm, weakest = least(zip(gms, predictions), lambda pair: pair[0])
     stages = record.amplifier.stages
     lines.append(f"3.1-1 at the least effective gm, {gm * 1e3:.1f} mS ({where(weakest)}): {stages} lossless stages "
@@ -261,13 +299,13 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
         return "\n".join(lines)
 
     progress("size: matching the lines and counting stages")
-    searched = propose(record, corners, headers, folder, netlist, rows, progress)
-    proposed = candidate(record, searched.stages, searched.iref_ma, searched.line_ph, searched.padding_ff)
+    searched = propose(record, corners, headers, folder, netlist, rows, progress, emitter_ph)
+    proposed = candidate(record, searched.stages, searched.iref_ma, line_entries(searched))
 
     # Predict the proposal on the record's own sweep, so that both columns compare
-    chosen = outcome(proposed, corners, evaluate(proposed, corners, headers, folder, netlist))
+    chosen = outcome(proposed, corners, evaluate(proposed, corners, headers, folder, netlist, emitter_ph=emitter_ph))
     progress("size: searching the R bank span")
-    scales = rbank_span(proposed, corners, headers, folder, netlist, rows)
+    scales = rbank_span(proposed, corners, headers, folder, netlist, rows, emitter_ph)
     low, high = record.rbank.span_ohm
     span = (f"{min(scales) * low:.1f} to {max(scales) * high:.1f} ohm (scales {min(scales):g} to {max(scales):g})"
             if scales else "none of the scales tried")
@@ -276,6 +314,8 @@ def size(record, corners, folder, netlist=None, rows=None, search=True, progress
         ("line inductance", f"{record.line.base_l_ph:g} and {record.line.collector_l_ph:g} pH",
          f"{chosen.line_ph:g} and {chosen.line_ph:g} pH"),
         ("collector padding", f"{record.line.padding_ff:g} fF", f"{chosen.padding_ff:g} fF"),
+        ("stage input, output", f"{record.line.stage_input_ff:g} and {record.line.stage_output_ff:g} fF",
+         f"{chosen.stage_input_ff:g} and {chosen.stage_output_ff:g} fF"),
         ("stage current", f"{design.stage_ma(record):g} mA (IREF {record.amplifier.iref_ma:g} mA)",
          f"{chosen.iref_ma * design.replica_ratio(record):g} mA (IREF {chosen.iref_ma:g} mA)"),
         ("R bank span", f"{low:g} to {high:g} ohm", span),

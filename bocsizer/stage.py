@@ -106,7 +106,14 @@ class Network:
 
     def two_port(self, a, b, y):
         """A two-port between nodes a and b and ground, given as admittance matrices, one a frequency."""
-        self.tables.append(((self.index(a), self.index(b)), np.asarray(y)))
+        self.table([a, b], y)
+
+    def table(self, nodes, y):
+        """An N-port between the nodes and ground, given as admittance matrices, one a frequency."""
+        y = np.asarray(y)
+        if y.ndim != 3 or y.shape[1:] != (len(nodes), len(nodes)):
+            raise ValueError(f"a table of {len(nodes)} ports needs matrices of that size, not {y.shape[1:]}")
+        self.tables.append((tuple(self.index(node) for node in nodes), y))
 
     def part(self, kind):
         size = len(self.nodes)
@@ -123,8 +130,8 @@ class Network:
         w = 2 * np.pi * np.asarray(hz, dtype=float)[:, None, None]
         y = self.part("g") + 1j * w * self.part("c") + self.part("k") / (1j * w)
         for ports, table in self.tables:
-            if table.shape != (len(hz), 2, 2):
-                raise ValueError(f"a two-port holds {table.shape[0]} frequencies, not {len(hz)}")
+            if table.shape[0] != len(hz):
+                raise ValueError(f"a port table holds {table.shape[0]} frequencies, not {len(hz)}")
             for i, row in enumerate(ports):
                 for j, col in enumerate(ports):
                     y[:, row, col] += table[:, i, j]

@@ -29,7 +29,8 @@ PLANTED = 0.01
 
 # Line values of the case deck, and the deck elements that carry them in the deck's units
 CASE_LINE = {"base_l_ph": 62.5, "collector_l_ph": 62.5, "series_ohm": 0.5, "padding_ff": 15.0, "z0_ohm": 50.0,
-             "coupling_pf": 100.0, "base_c_ff": 0.0, "collector_c_ff": 0.0}
+             "coupling_pf": 100.0, "base_c_ff": 0.0, "collector_c_ff": 0.0, "stage_input_ff": 25.0,
+             "stage_output_ff": 10.0}
 LINE_ELEMENTS = {
     "Lbase_1": ("base_l_ph", 1e-12),
     "Lcollector_1": ("collector_l_ph", 1e-12),
@@ -149,7 +150,8 @@ def test_gain_and_phase_match_ngspice(simulated, case_design):
 
 
 def test_comparison_catches_a_missing_padding(simulated, case_design):
-    design = design_module.changed(case_design, "line", padding_ff=0.0)
+    # Let the record claim the whole tap as stage output, so that it still reads as a 50 ohm line
+    design = design_module.changed(case_design, "line", padding_ff=0.0, stage_output_ff=25.0)
     f, spice = simulated[-1]
     gain = amplifier.gains(design, ideal_cell([f]), [f])[0]
     error = gain / (2 * abs(spice)) - 1

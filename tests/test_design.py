@@ -194,6 +194,21 @@ PAST_LIMITS = [
     past("coupling 0", [("line", "coupling_pf", 0.0)], "[line] coupling_pf must be positive"),
     past("padding negative", [("line", "padding_ff", -0.01)], "[line] padding_ff must not be negative"),
     past("series negative", [("line", "series_ohm", -0.01)], "[line] series_ohm must not be negative"),
+    # 77.3 pH on 28 fF is 52.54 ohm and 63.1 pH is 47.47 ohm, each just over 5% from 50 ohm
+    past("base line high", [("line", "base_l_ph", 77.3)],
+         "[line] the base line gives 52.54 ohm (77.3 pH on 28 fF), more than 5% from z0_ohm 50"),
+    past("base line low", [("line", "base_l_ph", 63.1)],
+         "[line] the base line gives 47.47 ohm (63.1 pH on 28 fF), more than 5% from z0_ohm 50"),
+    # 70 pH on 11.8 + 13.5 fF is 52.60 ohm, and on 11.8 + 19.3 fF 47.44 ohm
+    past("collector line high", [("line", "padding_ff", 13.5)],
+         "[line] the collector line gives 52.60 ohm (70 pH on 25.3 fF), more than 5% from z0_ohm 50"),
+    past("collector line low", [("line", "padding_ff", 19.3)],
+         "[line] the collector line gives 47.44 ohm (70 pH on 31.1 fF), more than 5% from z0_ohm 50"),
+    past("z0 low", [("line", "z0_ohm", 47.6)],
+         "[line] the base line gives 50.00 ohm (70 pH on 28 fF), more than 5% from z0_ohm 47.6"),
+    past("z0 high", [("line", "z0_ohm", 52.7)],
+         "[line] the base line gives 50.00 ohm (70 pH on 28 fF), more than 5% from z0_ohm 52.7"),
+    past("no tap", [("line", "stage_input_ff", 0.0)], "[line] the base line has no tap capacitance"),
 ]
 
 
@@ -228,7 +243,14 @@ INSIDE_LIMITS = {
     "q2 nx 10": [("cell", "q2_nx", 10), ("amplifier", "replica_nx", 2)],
     "replica nx 2": [("amplifier", "replica_nx", 2)],
     "stages 1": [("amplifier", "stages", 1)],
-    "lossless line": [("line", "series_ohm", 0.0), ("line", "padding_ff", 0.0)],
+    "lossless line": [("line", "series_ohm", 0.0)],
+    "unpadded line": [("line", "padding_ff", 0.0), ("line", "stage_output_ff", 28.0)],
+    "base line high": [("line", "base_l_ph", 77.1)],
+    "base line low": [("line", "base_l_ph", 63.2)],
+    "collector line high": [("line", "padding_ff", 13.7)],
+    "collector line low": [("line", "padding_ff", 19.1)],
+    "z0 low": [("line", "z0_ohm", 47.7)],
+    "z0 high": [("line", "z0_ohm", 52.6)],
     "logic least sizes": [("logic", "nmos_w_um", 0.15), ("logic", "pmos_w_um", 0.15), ("logic", "l_um", 0.13)],
     "no bus": [("logic", "bus_um", 0.0)],
     "taper just above 1": [("logic", "taper", 1.01)],

@@ -137,6 +137,10 @@ def test_measure_and_cache(tmp_path, monkeypatch):
     assert first.vce_v == pytest.approx(1.3, rel=1e-3)
     assert 0.1 < first.gm_s < 0.25
 
+    # The off switch against the record's figure, which tests/test_devices.py holds to its own deck
+    print(f"off switch {passives.switch_off_ff_um:.4f} fF/um")
+    assert passives.switch_off_ff_um == pytest.approx(1.0, rel=0.1)
+
     # Read the second time from the cache; ngspice must not run
     def no_run(*args):
         raise AssertionError("ngspice ran although the cache holds the deck")

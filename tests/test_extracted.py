@@ -61,11 +61,10 @@ def test_half_weight_mapping():
     for row in mapped:
         print(row)
 
-    # Each capacitor counts half; en to gnd (1 fF) joins ep to gnd (3 fF)
+    # Each capacitor counts half; ep and en to gnd belong to the emitter network instead
     assert {(a, b, anti): pytest.approx(ff, rel=1e-9) for a, b, anti, ff in mapped} == {
         ("base", None, False): 2.0,
         ("base", "base", True): 1.0,
-        ("emitter", None, False): 2.0,
         ("emitter", "middle", True): 0.3,
         ("emitter", "middle", False): 0.5,
     }
@@ -74,10 +73,10 @@ def test_half_weight_mapping():
 def test_total_counts_anti_capacitors_twice():
     parasitics = extracted.Parasitics(extracted.capacitances(extracted.read_cell(SMALL)))
 
-    # middle: 2 * 0.3 fF anti to en, plus 0.5 fF to ep; emitter: 2.0 fF to gnd besides those
+    # middle: 2 * 0.3 fF anti to en, plus 0.5 fF to ep; the emitter sees the same two
     totals = {node: parasitics.total_ff(node) for node in ("middle", "emitter", "collector")}
     print(totals)
-    assert totals == pytest.approx({"middle": 1.1, "emitter": 3.1, "collector": 0.0})
+    assert totals == pytest.approx({"middle": 1.1, "emitter": 1.1, "collector": 0.0})
 
 
 def test_total_of_capacitor_across_the_inputs():
@@ -121,15 +120,50 @@ def test_emitters_without_ground_return_fail(real_design):
         extracted.emitter_resistance(cell, real_design, PASSIVES, 0)
 
 
-# C bank plates
+# Emitter network
 
-def test_plate_capacitances_by_hand():
-    cell = extracted.read_cell(CASES / "extracted_plates.spice")
-    plates = dict(extracted.plate_capacitances(cell))
-    print(plates)
+EMITTER = CASES / "extracted_emitter.spice"
 
-    # Unit 3: 2.0 and 1.0 fF to ground and 0.4 fF to unit 4, at half weight; its 0.5 fF to its own emitter is left out
-    # Unit 4: the other end of the 0.4 fF. Unit 15: 0.2 fF to its gate; 0.3 fF to its own emitter is left out
-    assert plates == pytest.approx({3: 1.7, 4: 0.2, 15: 0.1})
-    parasitics = extracted.Parasitics(plates=tuple(plates.items()))
-    assert parasitics.plate_ff(3) == pytest.approx(1.7) and parasitics.plate_ff(7) == 0
+
+def test_emitter_network_reads_the_drawn_emitter_side():
+    cell = extracted.read_cell(EMITTER)
+    network = extracted.emitter_network(cell)
+    print(f"emitters {network.emitters}, {len(network.resistors)} resistors, {len(network.capacitors)} capacitors, "
+          f"rppd {network.rppd}, MIMs {network.mims}, switches {network.switches}")
+    assert network.emitters == ("ep", "en")
+    assert network.grounds == frozenset({"gnd", *[f"g{k}" for k in range(16)], *[f"r{k}" for k in range(5)]})
+    assert len(network.resistors) == 6 and len(network.capacitors) == 2
+
+    # Leave the decoupling MIM, which meets the emitter side only at gnd
+    assert sorted(network.mims) == [("en__label6xt1", "xcbn_cb0", pytest.approx(1.64), pytest.approx(1.64)),
+                                    ("ep__label2xt1", "xcbp_cb0", pytest.approx(1.64), pytest.approx(1.64))]
+    assert len(network.rppd) == 2
+    assert sorted(network.switches) == [("gnd__label32xt0", "xcbn_cb0", "g0", 4.0), ("xcbp_cb0", "gnd__label32xt0", "g0", 4.0)]
+
+    # Keep ep to inp on the half-circuit, and ep to gnd off it
+    assert extracted.capacitances(cell) == (("base", "emitter", False, pytest.approx(1.0)),)
+
+
+def test_emitter_network_of_the_extracted_style_cell_has_every_bank_device():
+    network = extracted.emitter_network(extracted.read_cell(SMALL))
+    print(network.rppd, network.switches, network.mims)
+    assert len(network.rppd) == 5 and len(network.switches) == 3 and len(network.mims) == 1
+
+
+def test_cell_without_q2_fails():
+    with pytest.raises(extracted.ExtractedError, match="no Q2 on base inp inn"):
+        extracted.emitter_network(extracted.read_cell(CASES / "extracted_plates.spice"))
+
+
+@pytest.mark.parametrize("device, message", [
+    (("rppd", ["ep", "inp", "gnd"], {"w": "1u", "l": "1u"}), "reaches the emitter side but is not a bank device"),
+    (("sg13_lv_nmos", ["xcbp_cb0", "vcas", "gnd", "gnd"], {"w": "4u", "l": "0.13u"}), "is not switched by a gate line"),
+    (("cap_cmim", ["ep", "xcbp_cb0"], {"w": "1.64u"}), "lacks a net, w or l"),
+    (("sg13_lv_nmos", ["xcbp_cb0", "g0", "gnd", "gnd"], {"w": "4u", "l": "0.13u", "m": "0"}), "has m=0"),
+])
+def test_foreign_device_on_the_emitter_side_fails(device, message):
+    cell = extracted.read_cell(EMITTER)
+    cell = extracted.Cell(cell.name, cell.ports, cell.resistors, cell.capacitors, cell.devices + [device])
+    print(f"adding {device}")
+    with pytest.raises(extracted.ExtractedError, match=message):
+        extracted.emitter_network(cell)

@@ -1,19 +1,20 @@
 # Sizing report, proposal and agreement
 
 import math
+import re
 import tomllib
 from types import SimpleNamespace
 
 import pytest
 from conftest import ROOT
 
-from bocsizer import agreement, benchmark, cli, device, sizing
+from bocsizer import agreement, cli, device, sizing
 
 ROWS = sizing.Rows(gain_min_db=10.0, bandwidth_min_ghz=60.0, power_max_w=1.2)
 
 
 def outcome(gain_db, bw_ghz, power_w=0.25, peaking_db=0.5, stages=6):
-    return sizing.Outcome(stages, 1.5, 62.5, 15.0, gain_db, "here", bw_ghz, "there", peaking_db, power_w)
+    return sizing.Outcome(stages, 1.5, 62.5, 15.0, 25.0, 10.0, gain_db, "here", bw_ghz, "there", peaking_db, power_w)
 
 
 # Thesis example
@@ -224,20 +225,6 @@ def test_simulation_deck_includes_the_header_and_netlist(real_design, tmp_path):
     assert "Xstage1 base_p_1 base_n_1" in deck and deck.count("ac dec") == 1
 
 
-# Benchmark report
-
-def test_benchmark_ratio():
-    rows = [("tt", 0, 0, 13.0, 13.1, 150.0, 145.0, 0.05, 10.0), ("slow_hot", 0, 31, 12.0, 12.1, 85.0, 84.0, 0.05, 50.0)]
-    text = benchmark.report(rows)
-    print(text)
-    assert text.splitlines()[-1] == "total: tool 0.10 s, ngspice 60.0 s, ratio 600"
-
-
-def test_benchmark_refuses_a_zero_time():
-    with pytest.raises(agreement.AgreementError):
-        benchmark.report([("tt", 0, 0, 13.0, 13.1, 150.0, 145.0, 0.0, 10.0)])
-
-
 # Report
 
 def test_report_at_one_corner(record_path, tmp_path, capsys):
@@ -257,6 +244,21 @@ def test_report_at_one_corner(record_path, tmp_path, capsys):
     assert gains[(0, 31)] > gains[(0, 0)] + 0.5
     assert "3.1-1 at the least effective gm" in text
     assert "proposal" not in text
+
+
+def test_report_with_the_emitter_path(record_path, tmp_path, capsys):
+    assert cli.main(["size", str(record_path), "--corner", "tt", "--no-search", "--emitter-path",
+                     "--work", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    line = next(line for line in text.splitlines() if line.startswith("emitter path"))
+    print(line)
+    found = re.fullmatch(r"emitter path 28 pH: worst bandwidth (\S+) GHz \(tt ccode \d+ rcode \d+\), where (\S+) GHz "
+                         r"without it; worst without it (\S+) GHz \(tt ccode \d+ rcode \d+\)", line)
+    assert found, line
+
+    # The inductance lifts the emitter's impedance at high frequency, so the bandwidth falls
+    with_path, same_without, worst_without = (float(found.group(k)) for k in (1, 2, 3))
+    assert with_path < same_without and with_path < worst_without <= same_without
 
 
 def test_size_refuses_a_garbled_record(tmp_path, cases, capsys):

@@ -114,6 +114,8 @@ make        # installs the package, builds every layout and netlist into build/,
 make test   # runs the tests
 ```
 
+If your system's Python refuses installs as externally managed (PEP 668), `make` creates a virtual environment in `build/venv` and installs the package there, and `make` and `make test` then use it. To run `bocsizer` or `python3 -m bocsizer` by hand, you put `build/venv/bin` first on your PATH or call `build/venv/bin/python`.
+
 ## Sign-off
 
 The project is signed off by the machine's `signoff` command, which the project needs but does not contain.
@@ -246,16 +248,19 @@ The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted c
 
 ## The sizing tool
 
-The tool predicts the amplifier's response without a circuit simulator. It reads the small-signal parameters of npn13G2 from one ngspice operating point of single devices at the stage's predicted bias, with the kit's models at the corner, and builds each half-stage from them as a hybrid-pi network of Q2 under Q1, with the R bank, the C bank and its switches, and the cascode's damping and decoupling. The half-stages then sit between the base and collector line sections of the ac bench, with its source, coupling and terminations, and the tool solves that network at each frequency. Gain and bandwidth are read from the response as the bench's post script reads them.
+The tool predicts the amplifier's response without a circuit simulator. It reads the small-signal parameters of npn13G2 from one ngspice operating point of single devices at the stage's predicted bias, with the kit's models at the corner, and builds each half-stage from them as a hybrid-pi network of Q2 under Q1, with its emitter network and the cascode's damping and decoupling. The half-stages then sit between the base and collector line sections of the ac bench, with its source, coupling and terminations, and the tool solves that network at each frequency. Gain and bandwidth are read from the response as the bench's post script reads them.
+
+The emitter network is modelled branch by branch. Each R bank branch is its rppd in series with its switch, and each C bank unit its MIM in series with its switch. A closed switch is its on-resistance at the corner. An open one is the off switch's capacitance in series with its resistance, which the device run reads from one sg13_lv_nmos at 10 GHz with its drain at the Q2 emitter's level. The device run also measures the drawn R bank at the code, and the tool scales every rppd of the bank by one factor so that the branches give that resistance at DC. With an extracted netlist, the tool takes the emitter side as drawn instead. It reads every wiring resistor and capacitor between the two Q2 emitters, the banks' own nets, the gate lines and `gnd`, with every rppd, MIM and switch there, stamps them on their extracted nets, and reduces that network of both halves to the admittance that one emitter sees in differential mode. Return paths that both halves share drop out of that admittance, as they do in the bench.
 
 | Module | What it computes |
 |---|---|
 | `bocsizer/line.py` | line impedance and cutoff (Equations 3.1-2 and 3.1-3), delay a section, padding for equal delay, reflection and return loss of a termination (3.1-4 and the corrected 3.1-5) |
 | `bocsizer/stage.py` | input capacitance and conductance of the plain and the degenerated stage (3.1-6 to 3.1-9, corrected), effective gm with its pole (3.1-10 and 3.1-11), the RC-degenerated gm (3.1-12), and the nodal networks |
-| `bocsizer/device.py` | npn13G2 parameters and the corner's rppd, switch and MIM values from one ngspice operating point, cached by the deck's text |
-| `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit and at the C bank's bottom plates, and the resistance from each Q2 emitter to ground through the drawn R bank |
-| `bocsizer/amplifier.py` | the stage bias from the replica, the half-stage two-port, the amplifier's response, midband gain and 3-dB bandwidth |
+| `bocsizer/device.py` | npn13G2 parameters and the corner's rppd, switch, off switch and MIM values from one ngspice operating point, cached by the deck's text |
+| `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit, its emitter side element by element, and the resistance from each Q2 emitter to ground through the drawn R bank |
+| `bocsizer/amplifier.py` | the stage bias from the replica, the emitter network, the half-stage two-port, the amplifier's response, midband gain and 3-dB bandwidth |
 | `bocsizer/sizing.py` | the report at every corner and extreme code, and the proposal |
+| `bocsizer/benchmark.py` | the tool against ngspice's ac bench at the record and other design points, with the time of each |
 
 The stage current follows from the replica. The Q2 base sits at the replica's Vbe plus its emitter current through four R bank copies, and the stage current moves from four times IREF by what the emitter wiring and the base currents' drop along the base line take, over the stage's dynamic resistance. The replica device runs beside the stage's devices at the same Vce, and the same run measures the R bank at the code under test and the damping resistor, as the schematic draws them, at the corner.
 
@@ -313,12 +318,12 @@ The tool reads gain up to 0.16 dB low and bandwidth up to 7 % high, most at tt a
 | `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
 | `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
 | `bocsizer layout design/twdriver.toml twd_scan` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
-| `bocsizer size design/twdriver.toml` | prints the sizing report and the proposal; `--netlist`, `--corner` and `--no-search` narrow it |
+| `bocsizer size design/twdriver.toml` | prints the sizing report and the proposal; `--netlist`, `--corner` and `--no-search` narrow it, and `--emitter-path` adds the emitter path's inductance |
 | `bocsizer size --thesis` | reproduces the thesis's worked sizing |
 | `python3 -m bocsizer.agreement` | the agreement bench's command, run by signoff with its environment |
-| `make bench` | times the tool against ngspice at every corner and extreme code |
+| `make bench` | compares and times the tool against ngspice at the record and the design points of `tests/cases/points/`, at every corner and extreme code, with `JOBS` ngspice runs at once (4 unless you set it) |
 
-A record that cannot be read, has an unknown key, names a kit other than ihp-sg13g2, or breaks a kit rule or a target of its own stops the command with a message that names the problem.
+A record that cannot be read, has an unknown key, names a kit other than ihp-sg13g2, or breaks a kit rule or a target of its own stops the command with a message that names the problem. One such target is the line. Each section's inductance over its tap capacitance, the stage input and the base padding on the base line and the stage output and the collector padding on the collector line, must give an impedance within 5 % of `z0_ohm`.
 
 ## Repository
 
