@@ -266,7 +266,7 @@ The stage current follows from the replica. The Q2 base sits at the replica's Vb
 
 Run `bocsizer size design/twdriver.toml` from the project's root to print, at each corner and extreme code, the device parameters, the degeneration and its zero, the effective gm, the stage's input capacitance and conductance, the line impedance and cutoff, and the predicted gain, bandwidth and peaking. Each stage figure is printed beside the thesis equation's value for comparison. With `--netlist build/extracted/twd_cell.spice`, after `signoff extract signoff/twdriver.toml twd_cell`, the tool adds the extracted cell's parasitics.
 
-The report ends with a proposal beside the record's values, which the command never writes back. The proposal sizes as the thesis does. It matches both lines to 50 ohm with the stage's input capacitance at tt and the default code (3.1-2), pads the collector taps to the base taps' capacitance so that both lines have one delay, and takes the least stage count whose gain keeps 1.5 dB of margin at every corner and extreme code. IREF stays at the record's value unless a row is missed, and then the nearest of 0.7 to 1.3 times it that meets both the margin and the bandwidth row is taken. The report also gives the R bank scales from 0.8 to 1.25 that keep both rows, as a usable span. The whole report with the extracted netlist took 52 s on this machine, its device runs included.
+The report ends with a proposal beside the record's values, which the command never writes back. The proposal sizes as the thesis does. It matches both lines to 50 ohm with the stage's input capacitance at tt and the default code (3.1-2), pads the collector taps to the base taps' capacitance so that both lines have one delay, and takes the least stage count whose gain keeps 1.5 dB of margin at every corner and extreme code. IREF stays at the record's value unless a row is missed, and then the nearest of 0.7 to 1.3 times it that meets both the margin and the bandwidth row is taken. The report also gives the R bank scales from 0.8 to 1.25 that keep both rows, as a usable span.
 
 `bocsizer size --thesis` reproduces the worked sizing of the thesis, and `tests/cases/thesis.toml` holds each number as a test case.
 
@@ -280,34 +280,37 @@ The report ends with a proposal beside the record's values, which the command ne
 
 The thesis gives no bias for Q2, so the example takes the plan's 6 mA at a Vce of 1.2 V. The model's emitter resistance is added to the 15 ohm of degeneration in the pole and the effective gm.
 
-The bench `agreement` runs the tool as a signoff command on the extracted `twd_cell` at each corner, with `ccode` and `rcode` at 16. It predicts gain and bandwidth with the extracted parasitics, simulates the ac bench on the same netlist, and prints both with `gain_error_db` and `bw_error_pct` as magnitudes. The run named above gave these figures.
+The bench `agreement` runs the tool as a signoff command on the extracted `twd_cell` at each corner, with `ccode` and `rcode` at 16. It predicts gain and bandwidth with the extracted parasitics, simulates the ac bench on the same netlist, and prints both with `gain_error_db` and `bw_error_pct` as magnitudes. The run `signoff sim signoff/twdriver.toml agreement -j 3` on the code of commit d4ca858 gave these figures.
 
 | Corner | Gain, tool | Gain, ngspice | Error | Bandwidth, tool | Bandwidth, ngspice | Error | Stage current, tool | Stage current, ngspice |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.95 dB | 14.06 dB | 0.11 dB | 149.1 GHz | 139.8 GHz | 6.7 % | 5.49 mA | 5.50 mA |
-| slow_hot | 12.57 dB | 12.66 dB | 0.10 dB | 102.4 GHz | 99.7 GHz | 2.7 % | 5.38 mA | 5.39 mA |
-| fast_cold | 15.30 dB | 15.43 dB | 0.13 dB | 196.5 GHz | 192.7 GHz | 2.0 % | 5.52 mA | 5.53 mA |
+| tt | 13.95 dB | 14.06 dB | 0.10 dB | 142.4 GHz | 139.8 GHz | 1.9 % | 5.49 mA | 5.50 mA |
+| slow_hot | 12.57 dB | 12.66 dB | 0.09 dB | 100.9 GHz | 99.7 GHz | 1.2 % | 5.38 mA | 5.39 mA |
+| fast_cold | 15.30 dB | 15.43 dB | 0.12 dB | 194.2 GHz | 192.7 GHz | 0.8 % | 5.52 mA | 5.53 mA |
 
-The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31, where the tool predicts 85.8 GHz. With the extracted cell the tool reads 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF, for a predicted 93.4 GHz at the same gain. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool's greatest peaking is 4.90 dB at fast_cold with both codes at 0, where ngspice gives 3.18 dB, and it reads 0.80 dB at tt with both codes at 0, where ngspice gives 1.43 dB, so its peaking is a guide only. At fast_cold with both codes at 0 the report also shows a negative input conductance of the stage at 50 GHz, -0.19 mS, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it.
+Before the tool modelled each R bank branch and took the emitter side as drawn, its bandwidth error at tt was 6.7 %.
 
-`make bench` extracts the unit cell and times the tool against ngspice's AC analysis of the same amplifier at the twelve corner and code points, one thread each, after the tool's device runs are cached. One run of it on this machine, with other runs sharing the cores, printed these figures, with the tool 837 times faster than ngspice (0.72 s against 600 s in all).
+The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31. With the extracted cell, the tool as it then was read 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool now reads 29.3 fF and 11.8 fF, so its proposal would be 73.2 pH sections with 17.5 fF of padding, for a predicted worst bandwidth of 94.6 GHz against 92.7 GHz at the record's 70 pH, with six stages and the same IREF. Its usable R bank span is scales 0.8 to 1.1 of the record's, 9.6 ohm to 17.6 ohm. At fast_cold the report shows a negative input conductance of the stage at 50 GHz, down to -0.53 mS with `ccode` 31 and `rcode` 0, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it. The whole report with the extracted netlist took 176 s of one thread on this machine, its device runs included.
 
-| Corner | ccode, rcode | Gain, tool | Gain, ngspice | Bandwidth, tool | Bandwidth, ngspice | Tool | ngspice |
-|---|---|---|---|---|---|---|---|
-| tt | 0, 0 | 13.20 dB | 13.33 dB | 160.8 GHz | 150.6 GHz | 0.059 s | 9.0 s |
-| tt | 0, 31 | 14.50 dB | 14.59 dB | 139.6 GHz | 131.5 GHz | 0.060 s | 8.6 s |
-| tt | 31, 0 | 13.20 dB | 13.34 dB | 155.2 GHz | 146.9 GHz | 0.051 s | 8.7 s |
-| tt | 31, 31 | 14.50 dB | 14.59 dB | 133.0 GHz | 130.1 GHz | 0.073 s | 7.9 s |
-| slow_hot | 0, 0 | 11.92 dB | 12.04 dB | 113.6 GHz | 106.9 GHz | 0.085 s | 77.6 s |
-| slow_hot | 0, 31 | 13.04 dB | 13.12 dB | 94.2 GHz | 91.5 GHz | 0.088 s | 68.6 s |
-| slow_hot | 31, 0 | 11.92 dB | 12.05 dB | 109.6 GHz | 105.9 GHz | 0.083 s | 66.0 s |
-| slow_hot | 31, 31 | 13.04 dB | 13.12 dB | 93.4 GHz | 93.0 GHz | 0.064 s | 69.6 s |
-| fast_cold | 0, 0 | 14.45 dB | 14.61 dB | 199.2 GHz | 194.9 GHz | 0.056 s | 88.0 s |
-| fast_cold | 0, 31 | 15.92 dB | 16.02 dB | 195.6 GHz | 192.9 GHz | 0.035 s | 70.9 s |
-| fast_cold | 31, 0 | 14.45 dB | 14.61 dB | 198.0 GHz | 193.2 GHz | 0.032 s | 58.6 s |
-| fast_cold | 31, 31 | 15.92 dB | 16.02 dB | 193.0 GHz | 190.7 GHz | 0.032 s | 66.8 s |
+The emitter path adds inductance that extraction leaves out. `bocsizer size --emitter-path` puts the record's `emitter_path_ph`, 28 pH, in series with each Q2 emitter and prints the worst bandwidth with and without it. With the extracted netlist, the worst bandwidth fell from 92.7 GHz to 62.6 GHz, at slow_hot with `ccode` 0 and `rcode` 31, where it was 95.2 GHz without the inductance. The gain did not move. Signoff's benches have no emitter inductance, so the option is off unless you ask for it.
 
-The tool reads gain up to 0.16 dB low and bandwidth up to 7 % high, most at tt and at `rcode` 0.
+`make bench` compares the tool with ngspice at the record and at five other design points, and `doc/tool_agreement.md` reports the run. Its run on the code of commit d4ca858 kept all 72 runs within the project's bounds of 1.0 dB and 10 %. The worst gain error was -0.16 dB and the worst bandwidth error +9.6 %, at seven stages on 80 pH lines at fast_cold with `ccode` 0 and `rcode` 31. The peaking followed ngspice within 0.31 dB wherever ngspice peaked by less than 3 dB. At the record's point the run printed these figures. Each time is one thread, the tool's with its device runs cached, and the tool took 21.5 s for its twelve predictions against 482 s for ngspice. Most of a prediction's time goes into reducing the extracted emitter side, which the tool keeps for the next prediction at the same corner and code.
+
+| Corner | ccode, rcode | Gain, tool | Gain, ngspice | Bandwidth, tool | Bandwidth, ngspice | Peaking, tool | Peaking, ngspice | Tool | ngspice |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0, 0 | 13.20 dB | 13.33 dB | 153.8 GHz | 150.6 GHz | 1.63 dB | 1.43 dB | 2.39 s | 5.5 s |
+| tt | 0, 31 | 14.50 dB | 14.59 dB | 139.5 GHz | 131.5 GHz | 0.00 dB | 0.00 dB | 1.82 s | 5.7 s |
+| tt | 31, 0 | 13.21 dB | 13.34 dB | 147.1 GHz | 146.9 GHz | 2.06 dB | 1.89 dB | 1.80 s | 5.8 s |
+| tt | 31, 31 | 14.50 dB | 14.59 dB | 130.5 GHz | 130.1 GHz | 0.31 dB | 0.25 dB | 1.28 s | 5.2 s |
+| slow_hot | 0, 0 | 11.93 dB | 12.04 dB | 109.6 GHz | 106.9 GHz | 0.48 dB | 0.30 dB | 2.56 s | 55.8 s |
+| slow_hot | 0, 31 | 13.04 dB | 13.12 dB | 95.2 GHz | 91.5 GHz | 0.00 dB | 0.00 dB | 1.94 s | 45.4 s |
+| slow_hot | 31, 0 | 11.93 dB | 12.05 dB | 106.0 GHz | 105.9 GHz | 0.83 dB | 0.67 dB | 1.36 s | 50.7 s |
+| slow_hot | 31, 31 | 13.05 dB | 13.12 dB | 92.7 GHz | 93.0 GHz | 0.00 dB | 0.00 dB | 1.07 s | 46.2 s |
+| fast_cold | 0, 0 | 14.45 dB | 14.61 dB | 197.3 GHz | 194.9 GHz | 3.40 dB | 3.18 dB | 2.25 s | 58.9 s |
+| fast_cold | 0, 31 | 15.92 dB | 16.02 dB | 195.1 GHz | 192.9 GHz | 1.50 dB | 1.23 dB | 1.78 s | 65.3 s |
+| fast_cold | 31, 0 | 14.46 dB | 14.61 dB | 194.3 GHz | 193.2 GHz | 3.44 dB | 3.51 dB | 1.97 s | 67.7 s |
+| fast_cold | 31, 31 | 15.92 dB | 16.02 dB | 191.7 GHz | 190.7 GHz | 1.58 dB | 1.62 dB | 1.25 s | 70.1 s |
+
 
 ## Commands
 
@@ -367,7 +370,7 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | one scan run, 100 ns on the extracted `twd_scan` | 73 s at tt, 63 s at slow_hot and 80 s at fast_cold, of one thread each with four runs sharing the machine |
 | one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
 | drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
-| one agreement run, the tool and the extracted ac bench at the default code | 5 s at tt, 73 s at slow_hot and 85 s at fast_cold, of one thread each in a CI run, the tool's part under 1 s |
+| one agreement run, the tool and the extracted ac bench at the default code | ngspice 5.6 s at tt, 57 s at slow_hot and 66 s at fast_cold, and the tool 3.3 s to 3.6 s, of one thread each in `signoff sim signoff/twdriver.toml agreement -j 3` |
 | a whole CI run on a clean clone of 2177431, held to 2 cores by `taskset -c 0,1` | 1396 s, of which the tests took 94 s, the spec check 609 s and the faults check, four faults, 662 s |
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
