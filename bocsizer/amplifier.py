@@ -67,8 +67,9 @@ def rbank_ohm(design, rcode, passives, factor=1.0):
 def rbank_fit(design, rcode, passives, target_ohm):
     """The factor on every R bank rppd that gives the bank target_ohm at DC, found by bisection.
 
-    The device run measures the drawn bank, which differs from the sum of its rppd and switches by a
-    few tenths of a percent. Scaling the rppd keeps the branch model's DC figure on the measured one.
+    The device run measures the drawn bank, which differs from the sum of its rppd and switches, each
+    scaled as the reference rppd, by up to 3 % at slow_hot and fast_cold. Scaling the rppd keeps the
+    branch model's DC figure on the measured one.
     """
     low, high = FIT_RANGE
     if not rbank_ohm(design, rcode, passives, low) <= target_ohm <= rbank_ohm(design, rcode, passives, high):
