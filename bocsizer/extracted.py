@@ -198,12 +198,15 @@ def capacitances(cell):
     return tuple((u, v, anti, ff) for (u, v, anti), ff in sorted(totals.items(), key=str))
 
 
+def gate_line(name, ports):
+    """Whether a net name is one of the cell's gate line ports, g0 to g15 or r0 to r4."""
+    return name in ports and GATE_LINE.fullmatch(name) is not None
+
+
 def on_emitter_side(net, ports):
     """Whether an extracted net belongs to the emitter network: an emitter, a bank's own net, gnd or a gate line."""
     name = group(net)
-    if name in EMITTER_GROUPS or name.startswith(BANK_PREFIXES):
-        return True
-    return name in ports and GATE_LINE.fullmatch(name) is not None
+    return name in EMITTER_GROUPS or name.startswith(BANK_PREFIXES) or gate_line(name, ports)
 
 
 def multiplier(params, where):
@@ -239,7 +242,7 @@ def emitter_network(cell):
                     mims.append((nets[0], nets[1], value(params["w"]) * 1e6, value(params["l"]) * 1e6))
             elif kind == "sg13_lv_nmos" and side(nets[0]) and side(nets[2]):
                 gate = group(nets[1])
-                if gate not in ports or GATE_LINE.fullmatch(gate) is None:
+                if not gate_line(gate, ports):
                     raise ExtractedError(f"{where} is not switched by a gate line")
                 switches.append((nets[0], nets[2], gate, value(params["w"]) * 1e6 * multiplier(params, where)))
             else:
@@ -249,7 +252,7 @@ def emitter_network(cell):
     missing = [base for base in HALF_NODES["base"] if base not in emitters]
     if missing:
         raise ExtractedError(f"{cell.name} has no Q2 on base {' '.join(missing)}")
-    grounds = frozenset(net for net in ports if net == GROUND or GATE_LINE.fullmatch(net))
+    grounds = frozenset(net for net in ports if net == GROUND or gate_line(net, ports))
     return EmitterNetwork(tuple(emitters[base] for base in HALF_NODES["base"]), grounds, resistors, capacitors,
                           tuple(rppd), tuple(mims), tuple(switches))
 

@@ -99,14 +99,19 @@ def evaluate(record, corners, headers, folder, netlist, codes=EXTREME_CODES, hz=
     return predictions
 
 
+def narrowest(predictions):
+    """The prediction with the least bandwidth; one whose response never falls 3 dB counts as widest."""
+    return least(predictions, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
+
+
 def outcome(record, corners, predictions):
     by_name = {c.name: c for c in corners}
     weakest_gain = least(predictions, lambda p: p.gain_db)
-    narrowest = least(predictions, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
+    narrow = narrowest(predictions)
     power = max(power_w(record, by_name[p.corner], p.bias) for p in predictions)
     ln = record.line
     return Outcome(record.amplifier.stages, record.amplifier.iref_ma, ln.base_l_ph, ln.padding_ff, ln.stage_input_ff,
-                   ln.stage_output_ff, weakest_gain.gain_db, where(weakest_gain), narrowest.bw_ghz, where(narrowest),
+                   ln.stage_output_ff, weakest_gain.gain_db, where(weakest_gain), narrow.bw_ghz, where(narrow),
                    max(peaking_db(p) for p in predictions), power)
 
 
@@ -256,7 +261,6 @@ def stage_lines(record, prediction):
 def emitter_path_line(record, corners, headers, folder, netlist, predictions):
     """The worst bandwidth with the emitter-path inductance against the worst without it."""
     without = evaluate(record, corners, headers, folder, netlist)
-    narrowest = lambda found: least(found, lambda p: p.bw_ghz if math.isfinite(p.bw_ghz) else math.inf)
     worst_with, worst_without = narrowest(predictions), narrowest(without)
     same = next(p for p in without if (p.corner, p.ccode, p.rcode) ==
                 (worst_with.corner, worst_with.ccode, worst_with.rcode))
