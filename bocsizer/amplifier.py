@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bocsizer import banks, bench, device, extracted, netlist, post, stage
+from bocsizer import banks, device, extracted, netlist, stage
+from bocsizer.benches import ac
 from bocsizer.design import replica_ratio, stage_ma
 from bocsizer.extracted import NONE
 
@@ -280,7 +281,7 @@ def response(design, point, ccode, rcode, bank_ohm, parasitics, hz, emitter_ph=0
 
 def sweep_hz(per_decade=None):
     """The ac bench's frequencies from the midband frequency up, at its own or another count a decade."""
-    start, stop, bench_per_decade = bench.SWEEP
+    start, stop, bench_per_decade = ac.SWEEP
     per_decade = per_decade or bench_per_decade
     count = int(round(math.log10(stop / start) * per_decade))
     return [start * 10 ** (k / per_decade) for k in range(count + 1)]
@@ -289,7 +290,7 @@ def sweep_hz(per_decade=None):
 def bandwidth_hz(hz, gains):
     """3-dB bandwidth against the first point, read as the post script reads the bench."""
     rows = [{"hz": f, "response": g} for f, g in zip(hz, gains)]
-    return post.crossing_hz(rows, gains[0] / math.sqrt(2), hz[0])
+    return ac.crossing_hz(rows, gains[0] / math.sqrt(2), hz[0])
 
 
 def predict_bias(design, corner, rcode, passives, parasitics, devices=None, rbank_scale=1.0):

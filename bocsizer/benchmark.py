@@ -8,7 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bocsizer import agreement, amplifier, design, device, extracted, post, sizing
+from bocsizer import agreement, amplifier, design, device, extracted, sizing
+from bocsizer.benches import common
 
 # Bounds of the tool's agreement with ngspice at every design point, and the peaking below which
 # the peaking is compared
@@ -176,7 +177,7 @@ def main(argv=None):
         text, within = report(rows)
         print(text)
     except (agreement.AgreementError, design.DesignError, device.DeviceError, extracted.ExtractedError,
-            post.BenchError, post.Withheld) as error:
+            common.BenchError, common.Withheld) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0 if within else 1

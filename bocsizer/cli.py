@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from bocsizer import banks, bench, design, device, extracted, line, netlist, sizing, thesis
+from bocsizer import banks, benches, design, device, extracted, line, netlist, sizing, thesis
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "draw.py"
 
@@ -122,7 +122,7 @@ def main(argv=None):
     write.add_argument("--out", default="build/cells", help="folder of the cell schematics")
     write.add_argument("--cell", action="append", choices=netlist.CELLS)
     write.add_argument("--bench-out", default="build/benches", help="folder of the bench decks")
-    write.add_argument("--bench", action="append", choices=bench.BENCHES)
+    write.add_argument("--bench", action="append", choices=benches.BENCHES)
 
     sizing_parser = commands.add_parser("size", help="predict gain and bandwidth and propose a sizing")
     sizing_parser.add_argument("record", nargs="?")
@@ -157,7 +157,7 @@ def main(argv=None):
         if args.cell or not args.bench:
             written += netlist.write_cells(record, args.out, args.cell or netlist.CELLS)
         if args.bench or not args.cell:
-            written += bench.write_benches(record, args.bench_out, args.bench or bench.BENCHES)
+            written += benches.write_benches(record, args.bench_out, args.bench or benches.BENCHES)
         for path in written:
             print(f"wrote {path}")
     elif args.command == "layout":

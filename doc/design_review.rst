@@ -24,7 +24,7 @@ Findings of the design review
      - The source, not the replica, set the stage bias. A DC-coupled base line let the source hold the stages off, and a 1 mA replica gave 3.84 mA instead of 6 mA a half-stage.
      - high
      - The input is AC-coupled, and a beta-helper replica on IREF = 1.5 mA with a 4x copy of the R bank sets the bias node.
-     - The ac bench prints ``stage_over_iref``. On the extracted cells it read 3.66 at tt, 3.59 at slow_hot and 3.68 at fast_cold, against 4, because the extracted emitter wiring and ground return add about 2.5 ohm to each stage's R bank that the replica's schematic copies lack. The gain row is met at slow_hot with ``rcode`` 0 (12.04 dB) and 31 (13.12 dB). ``tests/test_bench_ac.py`` holds the schematic bench's stage current within 5 % of four times IREF. The first replica, without its own cascode, ran 0.5 V higher than the stage's Q2 and gave 3.4 mA at tt, so the replica now has its own cascode on VCAS.
+     - The ac bench prints ``stage_over_iref``. On the extracted cells it read 3.66 at tt, 3.59 at slow_hot and 3.68 at fast_cold, against 4, because the extracted emitter wiring and ground return add about 2.5 ohm to each stage's R bank that the replica's schematic copies lack. The gain row is met at slow_hot with ``rcode`` 0 (12.04 dB) and 31 (13.12 dB). ``tests/test_benches_ac.py`` holds the schematic bench's stage current within 5 % of four times IREF. The first replica, without its own cascode, ran 0.5 V higher than the stage's Q2 and gave 3.4 mA at tt, so the replica now has its own cascode on VCAS.
    * - DR-3
      - Q1 rested above BVceo with VCAS from a ratio divider, 1.87 V at fast_cold and 2.37 V at the top of the swing, and nothing checked device voltages.
      - high
@@ -39,7 +39,7 @@ Findings of the design review
      - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
      - medium
      - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
-     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_bench.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 for the second code, and the bench prints only the decoder's figures. ``tests/test_post.py`` feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds, both in the transient's windows and at the AC analyses' operating points. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_bench_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
+     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_benches_cbank.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 for the second code, and the bench prints only the decoder's figures. The same module feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds, both in the transient's windows and at the AC analyses' operating points. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_benches_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
    * - DR-6
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
@@ -54,7 +54,7 @@ Findings of the design review
      - The half-size C unit could not be drawn, and the switch's off-capacitance makes the steps unequal.
      - low
      - Fifteen units of about 4.3 fF and a small unit at the cap_cmim minimum with a half-width switch, with both step sizes computed by the tool.
-     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, ``tests/test_devices.py``, which compares it with ngspice, and ``tests/test_bench.py``, which holds the cbank bench's 10 GHz steps within 10 % of the hand calculation and its totals within 3 % of an AC analysis with ideal gate sources. The cbank_monotonic row is met at the three corners.
+     - ``banks.step_sizes`` and ``tests/test_banks.py``, which compare the C bank with a hand calculation, ``tests/test_devices.py``, which compares it with ngspice, and ``tests/test_benches_cbank.py``, which holds the cbank bench's 10 GHz steps within 10 % of the hand calculation and its totals within 3 % of an AC analysis with ideal gate sources. The cbank_monotonic row is met at the three corners.
 
 Project findings while building the banks
 -----------------------------------------
@@ -115,5 +115,5 @@ Cases of the review of the control-cell change
    * - C-4
      - After extraction the decoder's output nets can be renamed or split, and a comparison that pairs no outputs prints 0 mismatches.
      - The C bank bench prints ``cbank.decoder_outputs_checked``, held to at least 512.
-     - Built. The C bank bench compares the 21 lines of the extracted ``twd_decoder`` with the XSPICE decoder at each of the 32 codes, counts the 16 C bank lines in ``decoder_outputs_checked`` and the 5 R bank lines apart, and the rows decoder_agreement and decoder_coverage hold the figures at every corner. ``tests/test_post_decoder.py`` shows that 31 codes give 496 compared lines. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
+     - Built. The C bank bench compares the 21 lines of the extracted ``twd_decoder`` with the XSPICE decoder at each of the 32 codes, counts the 16 C bank lines in ``decoder_outputs_checked`` and the 5 R bank lines apart, and the rows decoder_agreement and decoder_coverage hold the figures at every corner. ``tests/test_benches_cbank.py`` shows that 31 codes give 496 compared lines. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
 

@@ -5,7 +5,8 @@ import time
 import pytest
 from conftest import ROOT, run_ngspice
 
-from bocsizer import banks, bench, control, design, device, logic, netlist, post
+from bocsizer import banks, control, design, device, logic, netlist
+from bocsizer.benches import common, drive
 
 SIDE_INPUTS = ("c0", "k0", "k1", "k2", "k3", "k4")
 XSPICE = "twd_decoder_xspice"
@@ -81,7 +82,7 @@ def mismatches(levels, record, supply):
         expected = expected_outputs(step, record)
         for name in logic.decoder_ports(record)[1]:
             volts = levels[(step, name)]
-            transistor, xspice = (post.gate_bit(level, supply) for level in volts)
+            transistor, xspice = (common.gate_bit(level, supply) for level in volts)
             if transistor is None or transistor != xspice or xspice != expected[name]:
                 found.append(f"input {step:04b}, {name}: transistor {volts[0]:.4g} V, XSPICE {volts[1]:.4g} V, "
                              f"table {expected[name]}")
@@ -148,27 +149,27 @@ def rises(tmp_path_factory):
     (folder / "twd_decoder.spice").write_text(netlist.twd_decoder(record))
 
     # Run the drive bench on the schematic at slow_hot
-    deck = bench.drive(record).splitlines()
+    deck = drive.deck(record).splitlines()
     deck = [deck[0], device.corner_header(corner).strip(), ".include twd_decoder.spice", *deck[1:]]
     began = time.monotonic()
     run_ngspice(folder, "\n".join(deck) + "\n")
-    print(f"transient of {bench.DRIVE_TIMING.stop * 1e9:g} ns in {time.monotonic() - began:.1f} s")
+    print(f"transient of {drive.TIMING.stop * 1e9:g} ns in {time.monotonic() - began:.1f} s")
 
     # Keep a line's reading error for its own test, so that the other lines still report
     _, outputs = logic.decoder_ports(record)
-    rows = post.read_table(folder / bench.DRIVE_DATA, ["time", "vddd"] + outputs)
+    rows = common.read_table(folder / drive.DATA, ["time", "vddd"] + outputs)
     times = [row["time"] for row in rows]
     found = {}
     for name in outputs:
         try:
-            found[name] = post.rise_ns(times, [row[name] for row in rows], corner.vddd)
-        except post.BenchError as error:
+            found[name] = drive.rise_ns(times, [row[name] for row in rows], corner.vddd)
+        except common.BenchError as error:
             found[name] = error
     return record, found
 
 
 def rise_of(found, output):
-    if isinstance(found[output], post.BenchError):
+    if isinstance(found[output], common.BenchError):
         pytest.fail(f"{output}: {found[output]}")
     return found[output]
 
@@ -193,30 +194,6 @@ def test_every_line_rises_within_1_ns(rises, output):
     print(f"{output}: stages {stages}, load {logic.load_ff(record, output):.0f} fF, "
           f"rise {rise * 1e3:.0f} ps, {rise / hand_ns(record, output):.2f} of C V / I")
     assert rise < RISE_LIMIT_NS
-
-
-# Rise time reading
-
-def test_rise_of_a_ramp():
-    times = [0, 1e-9, 2e-9, 3e-9]
-    assert post.rise_ns(times, [0, 0, 1.0, 1.0], 1.0) == pytest.approx(0.8)
-
-
-def test_rise_takes_the_last_edge():
-    times = [k * 1e-10 for k in range(8)]
-    levels = [0, 0.5, 0, 0, 0.2, 0.6, 1.0, 1.0]
-    assert post.rise_ns(times, levels, 1.0) == pytest.approx(0.575 - 0.35)
-
-
-@pytest.mark.parametrize("levels, message", [
-    ([0, 0.5, 0.89, 0.89], "ends at 0.890 V"),
-    ([0, 1.0, 1.0, 0.0], "ends at 0.000 V"),
-    ([1.0, 1.0, 1.0, 1.0], "never rises through 0.100 V"),
-    ([0, 1.0, 1.0], "4 times against 3 levels"),
-])
-def test_rise_of_a_line_that_does_not_settle_high_fails(levels, message):
-    with pytest.raises(post.BenchError, match=message):
-        post.rise_ns([0, 1e-9, 2e-9, 3e-9], levels, 1.0)
 
 
 # Comparison and band

@@ -101,7 +101,7 @@ Each of the 21 outputs ends in a tapered chain of inverters with an even count o
 | `r3` | 3, 11 | 604 fF | 526 ps |
 | `r4` | 2, 4, 9, 19 | 1009 fF | 477 ps |
 
-The rises are from the bench `drive` on the extracted `twd_decoder`, in the run `signoff sim signoff/twdriver.toml drive -j 3`. The bench steps every input high at once, so that all 21 lines rise, with each line on its real switch gates in every bank and an ideal 200 fF capacitor for the bus. `python3 -m bocsizer.post drive` reads each line's rise from 10 % to 90 % of VDDD and prints `rise_max_ns`, the slowest, with `lines_checked`, the count of lines read, and each line's `rise_NAME_ns`. The project's own rows decoder_rise (at most 1 ns) and decoder_lines (at least 21) hold them at every corner. The slowest line rose in 394 ps at tt and 260 ps at fast_cold.
+The rises are from the bench `drive` on the extracted `twd_decoder`, in the run `signoff sim signoff/twdriver.toml drive -j 3`. The bench steps every input high at once, so that all 21 lines rise, with each line on its real switch gates in every bank and an ideal 200 fF capacitor for the bus. `python -m bocsizer.benches drive` reads each line's rise from 10 % to 90 % of VDDD and prints `rise_max_ns`, the slowest, with `lines_checked`, the count of lines read, and each line's `rise_NAME_ns`. The project's own rows decoder_rise (at most 1 ns) and decoder_lines (at least 21) hold them at every corner. The slowest line rose in 394 ps at tt and 260 ps at fast_cold.
 
 `tests/test_decoder.py` runs the same deck on the schematic at slow_hot, where `g0` rose in 581 ps. That is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises, and the test holds the ratio between 0.8 and 1.4. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
 
@@ -114,7 +114,7 @@ make        # installs the package, builds every layout and netlist into build/,
 make test   # runs the tests
 ```
 
-If your system's Python refuses installs as externally managed (PEP 668), `make` creates a virtual environment in `build/venv` and installs the package there, and `make` and `make test` then use it. To run `bocsizer` or `python3 -m bocsizer` by hand, you put `build/venv/bin` first on your PATH or call `build/venv/bin/python`.
+`make` installs the package into the clone's own virtual environment, `build/venv`, and never into the Python you start it with. The environment takes numpy and KLayout from your system where it has them, and every target and test runs from it. To run the tool by hand, you call `build/venv/bin/bocsizer`, or you enter the environment with `. build/venv/bin/activate` and call `bocsizer`. A second clone on the same machine builds its own `build/venv`, and `make` in a copied clone replaces the copied environment with one of its own. To build with another Python, you remove `build/venv` and run `make PYTHON=/usr/bin/python3`, for example.
 
 ## Sign-off
 
@@ -126,7 +126,7 @@ signoff run signoff/twdriver.toml
 
 It runs DRC, LVS and extraction on every cell, compares the committed schematics with the built ones, checks the copy of the locked specification, and judges every row of the specification on the extracted netlists at the three corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, a row each, with its reason.
 
-Sign-off also plants each fault of `tests/faults/` in a copy of the project, rebuilds it, and requires the named row to fail there.
+Each bench's post line and the agreement bench's command call `build/venv/bin/python`, so sign-off runs them in the clone's own environment. Sign-off also plants each fault of `tests/faults/` in a copy of the project, rebuilds it, and requires the named row to fail there. The copy takes the project's `build/venv` with its paths pointed at the copy, and `make` there keeps it as long as it imports the copy's own package.
 
 | Fault | What the patch does | Row that must fail |
 |---|---|---|
@@ -148,7 +148,7 @@ The deck runs in two parts.
 1. A transient shifts each of the 32 codes in through the chain at a 100 ps clock and pulses `sle`. The scan inputs are digital events that an XSPICE `d_source` reads from `build/benches/cbank_scan.txt`, which `make` writes beside the deck. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The lines get 3.5 ns from the update to settle. The deck then takes each line's least and greatest level over a 0.5 ns window on both decoders, and the time after the update at which the drawn line last lay between 10 % and 90 % of VDDD.
 2. For each code, `altermod` sets the initial state of the chain's latches to the code, and an operating point and an AC analysis at 10 GHz, 40 GHz and 70 GHz follow. The capacitance at 10 GHz and at 70 GHz comes from the top current's part in quadrature with the top voltage. Each branch is read from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the top voltage.
 
-The deck writes one row a code to `cbank.dat`, and `python3 -m bocsizer.post cbank` prints the figures.
+The deck writes one row a code to `cbank.dat`, and `python -m bocsizer.benches cbank` prints the figures.
 
 | Figure | Meaning |
 |---|---|
@@ -168,7 +168,7 @@ A line reads high when its least level over the window is above 90 % of VDDD, an
 
 In the run `signoff sim signoff/twdriver.toml cbank -j 3`, the rows decoder_agreement, decoder_coverage, cbank_monotonic and cbank_coverage were met at the three corners. The slowest line settled 2.69 ns after the update at slow_hot, 1.71 ns at tt and 1.07 ns at fast_cold, each time `g2` on the way into `ccode` 16. That change flips `c1` to `c4` together. The skew between the input buffers, each a pair of unit inverters, lets lines that should stay high dip to about 0.2 V for about a nanosecond, from 1 ns to 2.5 ns after the update at slow_hot. The window therefore opens 3.5 ns after the update. A bank in use sees these dips whenever such a code is loaded, and the specification sets no bound on them.
 
-`tests/test_bench.py` runs the deck on the schematic at slow_hot with `ccode` 0 and then 2. The first unit's line `g0` rises from 10 % to 90 % in 581 ps, 1.18 times the hand figure C V / I of 494 ps into the same full load, and settles 1.25 ns after the update. The test holds the ratio between 0.8 and 1.4, as `tests/test_decoder.py` does for the drive bench.
+`tests/test_benches_cbank.py` runs the deck on the schematic at slow_hot with `ccode` 0 and then 2. The first unit's line `g0` rises from 10 % to 90 % in 581 ps, 1.18 times the hand figure C V / I of 494 ps into the same full load, and settles 1.25 ns after the update. The test holds the ratio between 0.8 and 1.4, as `tests/test_decoder.py` does for the drive bench.
 
 The code map engages the first `ccode >> 1` thermometer units of the fill order, and the small unit when bit 0 is set. It is computed from that rule, not from the decoder's table, so a decoder that swaps two outputs shows up as branch errors even though the total still rises.
 
@@ -187,7 +187,7 @@ The bench `scan` holds the extracted `twd_scan` and the XSPICE chain on the same
 5. `srst` is pulsed from that state.
 6. Ten clocks with `sdi` and `sle` low shift the flip-flops' reset word out at `sdo`.
 
-Each sample is a level's mean over the 100 ps before its time. The deck reads the ten latch outputs after each update, after the shift with `sle` low and after the reset, and `sdo` before each clock of the last three shifts, and writes a row a sample to `scan.dat`. `python3 -m bocsizer.post scan` counts a bit as an error when the chain under test reads neither above 90 % nor below 10 % of VDDD, when it differs from the XSPICE chain, or when the XSPICE chain differs from the pattern that the tool computes. It prints a line for each failing bit.
+Each sample is a level's mean over the 100 ps before its time. The deck reads the ten latch outputs after each update, after the shift with `sle` low and after the reset, and `sdo` before each clock of the last three shifts, and writes a row a sample to `scan.dat`. `python -m bocsizer.benches scan` counts a bit as an error when the chain under test reads neither above 90 % nor below 10 % of VDDD, when it differs from the XSPICE chain, or when the XSPICE chain differs from the pattern that the tool computes. It prints a line for each failing bit.
 
 | Figure | Meaning |
 |---|---|
@@ -212,7 +212,7 @@ The stage capacitances are the sizing tool's figures for the extracted cell at t
 
 A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica's transistors and resistors are kit devices in the bench, and `twd_core` will hold them. The bias node's 100 pF decoupling and the 100 pF input coupling capacitors are ideal elements of the bench.
 
-The bench starts the XSPICE chain at the code under test with `sle` high, runs one operating point and one sweep from 2 GHz to 300 GHz, and `python3 -m bocsizer.post ac` prints the figures after the code readback.
+The bench starts the XSPICE chain at the code under test with `sle` high, runs one operating point and one sweep from 2 GHz to 300 GHz, and `python -m bocsizer.benches ac` prints the figures after the code readback.
 
 | Figure | Meaning |
 |---|---|
@@ -314,16 +314,17 @@ The emitter path adds inductance that extraction leaves out. `bocsizer size --em
 
 ## Commands
 
+The `python -m` commands run in the environment that `make` builds, so you enter it first with `. build/venv/bin/activate`.
+
 | Command | What it does |
 |---|---|
 | `bocsizer summary design/twdriver.toml` | checks the design record and prints the bank values |
 | `bocsizer netlist design/twdriver.toml` | writes the cell schematics into `build/cells/` and the bench decks, with the C bank bench's scan events, into `build/benches/` |
-| `python3 -m bocsizer.post cbank --data FILE` | prints the C bank bench's figures from its data file |
-| `python3 -m bocsizer.post ac --data FILE` | prints the AC bench's figures from its sweep file and the operating point file beside it |
+| `python -m bocsizer.benches BENCH --data FILE` | prints a bench's figures from its data file, as signoff's post line does after each run; the AC bench also reads the operating point file beside it |
 | `bocsizer layout design/twdriver.toml twd_scan` | draws one cell into `build/gds/` with KLayout and the SG13_dev PCells |
 | `bocsizer size design/twdriver.toml` | prints the sizing report and the proposal; `--netlist`, `--corner` and `--no-search` narrow it, and `--emitter-path` adds the emitter path's inductance |
 | `bocsizer size --thesis` | reproduces the thesis's worked sizing |
-| `python3 -m bocsizer.agreement` | the agreement bench's command, run by signoff with its environment |
+| `python -m bocsizer.agreement` | the agreement bench's command, run by signoff with its environment |
 | `make bench` | compares and times the tool against ngspice at the record and the design points of `tests/cases/points/`, at every corner and extreme code, with `JOBS` ngspice runs at once (4 unless you set it) |
 
 A record that cannot be read, has an unknown key, names a kit other than ihp-sg13g2, or breaks a kit rule or a target of its own stops the command with a message that names the problem. One such target is the line. Each section's inductance over its tap capacitance, the stage input and the base padding on the base line and the stage output and the collector padding on the collector line, must give an impedance within 5 % of `z0_ohm`.
@@ -333,6 +334,7 @@ A record that cannot be read, has an unknown key, names a kit other than ihp-sg1
 | Path | Contents |
 |---|---|
 | `bocsizer/` | the Python package and its command line |
+| `bocsizer/benches/` | the bench decks and their figure readers, one module a bench, and `common.py` with what several benches share |
 | `bocsizer/layout/` | the KLayout drawings of the cells |
 | `design/twdriver.toml` | the design record |
 | `cells/` | committed copies of the generated schematics |
