@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from bocsizer import banks, control, logic
 from bocsizer.benches.common import (SCAN_INPUTS, gate_bit, gate_loads, number, read_table, require_code, scan_events,
-                                     show, supply_of, whole)
+                                     show, supply_of, whole, window_supply)
 
 DATA = "cbank.dat"
 EVENTS = "cbank_scan.txt"
@@ -103,9 +103,7 @@ def window_loop(design, count, timing):
         f"  let begin = update + {number(timing.window_start - timing.update_start)}",
         f"  let mask = (time ge begin) * (time lt begin + {number(window)})",
         f"  let after = (time ge update) * (time lt begin + {number(window)})",
-        "  let width = integ(mask)",
-        "  let total = integ(v(vddd) * mask)",
-        "  let supply[slot] = total[length(total) - 1] / width[length(width) - 1]",
+        *window_supply(),
     ]
 
     # Take each line's extremes over the window on both decoders, pushing the points outside the

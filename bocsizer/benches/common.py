@@ -72,6 +72,17 @@ def scan_events(words, timing):
     return events
 
 
+def window_mean(target, node):
+    """Control lines that set target[slot] to the mean of node over the mask, whose width is known."""
+    return [f"  let total = integ(v({node}) * mask)",
+            f"  let {target}[slot] = total[length(total) - 1] / width[length(width) - 1]"]
+
+
+def window_supply():
+    """Control lines that set supply[slot] to the mean of VDDD over the mask."""
+    return ["  let width = integ(mask)", *window_mean("supply", "vddd")]
+
+
 # Amplifier parts
 
 def rppd(name, plus, minus, ohm, width_um=1.0):

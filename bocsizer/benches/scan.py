@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from bocsizer import banks, control
 from bocsizer.benches.common import (SCAN_INPUTS, BenchError, gate_bit, level_text, number, pwl, read_table, show,
-                                     step, whole)
+                                     step, whole, window_mean, window_supply)
 
 DATA = "scan.dat"
 
@@ -128,16 +128,11 @@ def sample_loop(samples, timing, data):
         f"while slot < {count}",
         "  let until = sample_end[slot]",
         f"  let mask = (time gt until - {number(timing.window)}) * (time le until)",
-        "  let width = integ(mask)",
-        "  let total = integ(v(vddd) * mask)",
-        "  let supply[slot] = total[length(total) - 1] / width[length(width) - 1]",
+        *window_supply(),
     ]
     for signal in SIGNALS:
         for side, node in (("dut", signal), ("ref", f"xspice_{signal}")):
-            lines += [
-                f"  let total = integ(v({node}) * mask)",
-                f"  let {side}_{signal}[slot] = total[length(total) - 1] / width[length(width) - 1]",
-            ]
+            lines += window_mean(f"{side}_{signal}", node)
     lines += ["  let slot = slot + 1", "end"]
 
     # Write one row a sample
