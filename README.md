@@ -373,7 +373,8 @@ Each step of a CI run is timed when it lands, and the table below gives the late
 | one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
 | drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
 | one agreement run, the tool and the extracted ac bench at the default code | ngspice 5.6 s at tt, 57 s at slow_hot and 66 s at fast_cold, and the tool 3.3 s to 3.6 s, of one thread each in `signoff sim signoff/twdriver.toml agreement -j 3` |
-| a whole CI run on a clean clone of d4ca858, held to 2 cores by `taskset -c 0,1` | 1495 s, of which the tests took 135 s, the build with an externally managed python3 37 s, the spec check 622 s and the faults check, four faults, 668 s |
+| `make setup`, the clone's own `build/venv` | 10 s to 12 s on a fresh clone and 9 s to 11 s in a copy made with `cp -a`, which `make` replaces; in the faults check's copies, whose environment signoff points at the copy, `make` kept it and installed nothing |
+| a whole CI run on a clean clone of f63ea05, held to 2 cores by `taskset -c 0,1` | 1905 s, of which the tests took 184 s, the build with an externally managed python3 39 s, the spec check 814 s and the faults check, four faults, 820 s. The decks are the same as in the run of d4ca858, which took 1495 s, with 622 s for the spec check and 668 s for the faults check |
 
 The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
