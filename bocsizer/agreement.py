@@ -58,9 +58,7 @@ def simulation_deck(record, header, netlist):
 def simulate(record, header, netlist, folder):
     """The ac bench's figures, read as its post script reads them."""
     device.run_ngspice(simulation_deck(record, header, netlist), folder, "agreement")
-    point_rows = common.read_table(Path(folder) / ac.POINT_DATA, ac.point_columns(record))
-    sweep_rows = common.read_table(Path(folder) / ac.DATA, ["hz", "response"])
-    return dict(ac.figures(point_rows, sweep_rows, record))
+    return dict(ac.read_figures(Path(folder) / ac.DATA, record))
 
 
 def errors(predicted_gain_db, simulated_gain_db, predicted_bw_ghz, simulated_bw_ghz):

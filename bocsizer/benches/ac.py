@@ -187,9 +187,14 @@ def figures(point_rows, sweep_rows, record):
     ]
 
 
-def report(data, record):
+def read_figures(data, record):
+    """Figures from the sweep file and the operating point file beside it."""
     data = Path(data)
     point_rows = read_table(data.parent / POINT_DATA, point_columns(record))
     sweep_rows = read_table(data, ["hz", "response"])
-    for name, value in figures(point_rows, sweep_rows, record):
+    return figures(point_rows, sweep_rows, record)
+
+
+def report(data, record):
+    for name, value in read_figures(data, record):
         show(name, value)
