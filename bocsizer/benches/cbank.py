@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from bocsizer import banks, control, logic
-from bocsizer.benches.common import (SCAN_INPUTS, gate_bit, gate_loads, number, read_table, require_code, scan_events,
-                                     show, supply_of, whole, window_supply)
+from bocsizer.benches.common import (SCAN_INPUTS, bit_text, gate_bit, gate_loads, number, read_table, require_code,
+                                     scan_events, show, supply_of, whole, window_supply)
 
 DATA = "cbank.dat"
 EVENTS = "cbank_scan.txt"
@@ -241,8 +241,7 @@ def check_code(rows, record):
 # Figures
 
 def span_text(row, gate, prefix):
-    bit = window_bit(row, gate, prefix)
-    shown = "neither high nor low" if bit is None else ("high" if bit else "low")
+    shown = bit_text(window_bit(row, gate, prefix))
     return f"{row[f'{prefix}least_{gate}']:.3f} V to {row[f'{prefix}greatest_{gate}']:.3f} V ({shown})"
 
 

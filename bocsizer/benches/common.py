@@ -200,9 +200,12 @@ def gate_bit(level, supply):
     return None
 
 
+def bit_text(bit):
+    return "neither high nor low" if bit is None else ("high" if bit else "low")
+
+
 def level_text(level, bit):
-    shown = "neither high nor low" if bit is None else ("high" if bit else "low")
-    return f"{level:.3f} V ({shown})"
+    return f"{level:.3f} V ({bit_text(bit)})"
 
 
 def applied_code(bits):
