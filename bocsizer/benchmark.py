@@ -151,7 +151,7 @@ def report(rows):
         lines.append(f"worst peaking error where ngspice peaks under {PEAKING_COMPARED_DB:g} dB: "
                      f"{peaking.peaking_error_db:+.2f} dB ({peaking.point} {peaking.corner} ccode {peaking.ccode} "
                      f"rcode {peaking.rcode})")
-    misses = [(r, found) for r, found in ((r, r.misses()) for r in rows) if found]
+    misses = [(r, found) for r in rows if (found := r.misses())]
     for r, found in misses:
         lines.append(f"miss: {r.point} {r.corner} ccode {r.ccode} rcode {r.rcode}: {', '.join(found)}")
     lines.append(f"{len(rows) - len(misses)} of {len(rows)} within {GAIN_BOUND_DB:g} dB and {BANDWIDTH_BOUND_PCT:g} %; "
