@@ -15,14 +15,19 @@ def ports(design):
             + [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(design.rbank.bits)])
 
 
-def models(initial):
-    """Model cards with every delay written out, since the XSPICE defaults are 1 ns."""
-    lines = [
+def bridge_models():
+    """Bridges between the scan pins, latches and gate lines and their analog nodes at VDDD."""
+    return [
         f".model scan_in adc_bridge(in_low={{0.3*vddd}} in_high={{0.7*vddd}} rise_delay={DELAY} fall_delay={DELAY})",
         f".model scan_out dac_bridge(out_low=0 out_high={{vddd}} out_undef={{0.5*vddd}} input_load=1e-15"
         f" t_rise={DELAY} t_fall={DELAY})",
         f".model gate_out dac_bridge(out_low=0 out_high={{vddd}} out_undef={{0.5*vddd}} input_load=1e-15"
         f" t_rise={GATE_EDGE} t_fall={GATE_EDGE})",
+    ]
+
+
+def gate_models():
+    return [
         f".model scan_and d_and(rise_delay={DELAY} fall_delay={DELAY} input_load=1e-15)",
         f".model scan_or d_or(rise_delay={DELAY} fall_delay={DELAY} input_load=1e-15)",
         f".model scan_buffer d_buffer(rise_delay={DELAY} fall_delay={DELAY} input_load=1e-15)",
@@ -30,7 +35,10 @@ def models(initial):
         ".model scan_high d_pullup(load=1e-15)",
     ]
 
-    # Give each flip-flop and latch its own card, because the initial state is a model parameter
+
+def state_models(initial):
+    """A card for each flip-flop and latch, because the initial state is a model parameter."""
+    lines = []
     for name, bit in initial.items():
         lines.append(
             f".model flop_{name} d_dff(clk_delay={DELAY} set_delay={DELAY} reset_delay={DELAY} ic={bit}"
@@ -42,7 +50,12 @@ def models(initial):
     return lines
 
 
-def chain(default, digital_scan=False):
+def models(initial):
+    """Model cards with every delay written out, since the XSPICE defaults are 1 ns."""
+    return bridge_models() + gate_models() + state_models(initial)
+
+
+def chain(default):
     """Flip-flops and update latches in chain order; srst sets the bits whose default is 1."""
     lines = []
     data = "dsdi"
@@ -51,8 +64,7 @@ def chain(default, digital_scan=False):
         lines.append(f"aflop_{name} {data} dsclk {set_port} {reset_port} q_{name} null flop_{name}")
         lines.append(f"alatch_{name} q_{name} dsle {set_port} {reset_port} d{name} null latch_{name}")
         data = f"q_{name}"
-    lines.append(f"asdo {data} sdo scan_buffer" if digital_scan else f"asdo [{data}] [sdo] scan_out")
-    return lines
+    return lines, data
 
 
 def decoder(design):
@@ -97,11 +109,10 @@ def parameter_bits():
     return bits
 
 
-def subcircuit(design, initial=None, digital_scan=False):
+def subcircuit(design, initial=None):
     """The XSPICE control path, starting at the code pair initial (the default code when None).
 
     With initial = "parameters" it starts at the code that the deck's .param ccode and rcode give.
-    With digital_scan the scan ports sclk, sdi, sle, srst and sdo are digital nodes.
     """
     if initial is None:
         initial = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
@@ -109,13 +120,12 @@ def subcircuit(design, initial=None, digital_scan=False):
     default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     lines = [f".subckt {SUBCKT} {' '.join(ports(design))}"]
 
-    # Bridge the analog inputs, or buffer the digital ones
-    if digital_scan:
-        lines += [f"ainput_{name} {name} d{name} scan_buffer" for name in ("sclk", "sdi", "sle", "srst")]
-    else:
-        lines.append("ainputs [sclk sdi sle srst] [dsclk dsdi dsle dsrst] scan_in")
+    # Bridge the scan inputs
+    lines.append("ainputs [sclk sdi sle srst] [dsclk dsdi dsle dsrst] scan_in")
 
-    lines += chain(default, digital_scan)
+    flops, last = chain(default)
+    lines += flops
+    lines.append(f"asdo [{last}] [sdo] scan_out")
     lines += decoder(design)
 
     # Bridge the latch and gate outputs back to VDDD levels
@@ -127,3 +137,20 @@ def subcircuit(design, initial=None, digital_scan=False):
     lines += models(start)
     lines.append(f".ends {SUBCKT}")
     return lines
+
+
+def reference_path(design, initial):
+    """The XSPICE chain and decoder alone, their digital inputs on dsclk, dsdi, dsle and dsrst, starting
+    at the code pair initial. Each latch and gate line drives a node of its own name at 0 V or 1 V."""
+    default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
+    lines, _ = chain(default)
+    lines += decoder(design)
+
+    # Bridge the latches and gate lines to bit levels
+    digital = [f"d{name}" for name in banks.SCAN_CHAIN]
+    lines.append(f"alatches [{' '.join(digital)}] [{' '.join(banks.SCAN_CHAIN)}] bit_level")
+    gates = [f"g{k}" for k in range(16)] + [f"r{k}" for k in range(design.rbank.bits)]
+    lines.append(f"agates [{' '.join('gate_' + g for g in gates)}] [{' '.join(gates)}] bit_level")
+    lines.append(f".model bit_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15"
+                 f" t_rise={DELAY} t_fall={DELAY})")
+    return lines + gate_models() + state_models(banks.code_bits(*initial))

@@ -46,6 +46,24 @@ def test_every_model_writes_its_delays(real_design):
                 assert parameters[delay] == control.DELAY
 
 
+def test_reference_path_writes_its_delays_and_needs_no_parameter(real_design):
+    lines = control.reference_path(real_design, (5, 27))
+    cards = model_cards(lines)
+    assert len(cards) == 6 + 2 * len(banks.SCAN_CHAIN)
+    for name, (kind, parameters) in cards.items():
+        for delay in DELAYS[kind]:
+            assert parameters.get(delay) == control.DELAY, f"model {name} leaves {delay} at its default"
+    assert cards["bit_level"][1]["out_high"] == "1"
+    assert not any("{" in line for line in lines)
+
+
+def test_reference_path_starts_at_the_code_given(real_design):
+    cards = model_cards(control.reference_path(real_design, (5, 27)))
+    for name, bit in banks.code_bits(5, 27).items():
+        assert cards[f"flop_{name}"][1]["ic"] == str(bit)
+        assert cards[f"latch_{name}"][1]["ic"] == str(bit)
+
+
 def test_chain_follows_the_scan_order(real_design):
     lines = control.subcircuit(real_design)
     flops = [line.split() for line in lines if line.startswith("aflop_")]

@@ -148,12 +148,14 @@ def rises(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rise")
     (folder / "twd_decoder.spice").write_text(netlist.twd_decoder(record))
 
-    # Run the drive bench on the schematic at slow_hot
+    # Run the drive bench's rise run on the schematic at slow_hot, and leave out its update run
     deck = drive.deck(record).splitlines()
-    deck = [deck[0], device.corner_header(corner).strip(), ".include twd_decoder.spice", *deck[1:]]
+    written = next(k for k, line in enumerate(deck) if line.startswith(f"wrdata {drive.DATA} "))
+    deck = [deck[0], device.corner_header(corner).strip(), ".include twd_decoder.spice", *deck[1:written + 1],
+            ".endc", ".end"]
     began = time.monotonic()
     run_ngspice(folder, "\n".join(deck) + "\n")
-    print(f"transient of {drive.TIMING.stop * 1e9:g} ns in {time.monotonic() - began:.1f} s")
+    print(f"rise run of {drive.TIMING.rise_end * 1e9:g} ns in {time.monotonic() - began:.1f} s")
 
     # Keep a line's reading error for its own test, so that the other lines still report
     _, outputs = logic.decoder_ports(record)

@@ -3,12 +3,12 @@
 from dataclasses import dataclass
 
 from bocsizer import banks, control, logic
-from bocsizer.benches.common import (SCAN_INPUTS, bit_text, gate_bit, gate_loads, number, read_table, require_code,
-                                     scan_events, show, supply_of, whole, window_supply)
+from bocsizer.benches.common import (SCAN_INPUTS, Withheld, bit_text, gate_bit, gate_loads, level_text, number, read_table,
+                                     require_code, scan_events, show, supply_of, whole, window_mean)
 
 DATA = "cbank.dat"
 EVENTS = "cbank_scan.txt"
-CONTROL = "Xcontrol"
+PLATES = tuple(f"plate_cb{k}" for k in range(16))
 
 # Read a branch from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held
 # near ground by its switch (0.03 to 0.08 over the corners), an open one follows the capacitive
@@ -17,20 +17,18 @@ PLATE_ENGAGED = 0.15
 PLATE_OPEN = 0.3
 
 
-# Allow the gate lines 3.5 ns from the update to the window. After extraction at slow_hot a change
-# that flips c1 to c4 together glitched lines that stay high for about 1 ns, and the last one
-# settled 2.7 ns after the update.
+# Shift the words through the chain alone, whose only delays are the 10 ps of its XSPICE models, so
+# that a slot needs little more than its ten clocks and the update pulse.
 @dataclass(frozen=True)
 class ScanTiming:
-    """Times in seconds of one code slot: shift, update, let the gate lines settle, then read them."""
+    """Times in seconds of one code slot: shift, update, then sample the latches."""
     clock_period: float = 100e-12
-    edge: float = 10e-12
     first_slot: float = 1e-9
     update_start: float = 1.1e-9
     update_end: float = 1.3e-9
-    window_start: float = 4.6e-9
-    slot: float = 5.1e-9
-    max_step: float = 50e-12
+    sample_start: float = 1.4e-9
+    slot: float = 1.5e-9
+    step: float = 10e-12
 
     def slot_start(self, index):
         return self.first_slot + index * self.slot
@@ -79,131 +77,162 @@ def columns(design):
     """Columns of the cbank bench's data file, in the order the deck writes them."""
     lines = gates(design)
     names = ["ccode", "rcode", "supply", "c_low_ff", "c_high_ff"]
-    names += [f"plate_cb{k}" for k in range(16)] + [f"held_{gate}" for gate in lines]
-    for gate in lines:
-        names += [f"least_{gate}", f"greatest_{gate}", f"ref_least_{gate}", f"ref_greatest_{gate}",
-                  f"settle_{gate}_ns"]
+    names += [*PLATES, *[f"latched_{name}" for name in banks.SCAN_CHAIN]]
+    names += [f"level_{gate}" for gate in lines] + [f"ref_{gate}" for gate in lines]
     return names
 
 
-def window_loop(design, count, timing):
-    """Control lines that reduce each slot's window of the transient to one row."""
-    lines_under_test = gates(design)
-    window = timing.slot - timing.window_start
-    lines = [f"let {name} = vector({count})" for name in columns(design)[2:]]
+def start_code(pairs):
+    """The chain's first state, every bit the complement of the first code's, so that no slot passes unshifted."""
+    ccode, rcode = pairs[0]
+    return max(banks.CCODES) - ccode, max(banks.RCODES) - rcode
 
-    # Mark where each gate line is between its thresholds
-    for gate in lines_under_test:
-        lines.append(f"let between_{gate} = (v({gate}) gt 0.1 * v(vddd)) * (v({gate}) lt 0.9 * v(vddd))")
 
+def reference_run(design, pairs, events, timing):
+    """Control lines that shift every word through the XSPICE chain and decoder alone, and keep the word
+    latched in each slot and the reference decoder's gate lines."""
+    count = len(pairs)
+    circuit = ["cbank XSPICE chain and decoder", "ascan [dsclk dsdi dsle dsrst] scan_events",
+               f'.model scan_events d_source(input_file="{events}")',
+               *control.reference_path(design, start_code(pairs)), ".end"]
+    lines = [f"circbyline {line}" for line in circuit]
+    lines += [f"tran {number(timing.step)} {number(timing.slot_start(count))}", "set chain = $curplot"]
+    sampled = [(f"latched_{name}", name) for name in banks.SCAN_CHAIN]
+    sampled += [(f"ref_{gate}", gate) for gate in gates(design)]
+    lines += [f"let {target} = vector({count})" for target, _ in sampled]
+
+    # Average each latch and reference gate line over the end of its slot
     lines += [
         "let slot = 0",
         f"while slot < {count}",
-        f"  let update = {number(timing.first_slot + timing.update_start)} + slot * {number(timing.slot)}",
-        f"  let begin = update + {number(timing.window_start - timing.update_start)}",
-        f"  let mask = (time ge begin) * (time lt begin + {number(window)})",
-        f"  let after = (time ge update) * (time lt begin + {number(window)})",
-        *window_supply(),
+        f"  let begin = {number(timing.slot_start(0) + timing.sample_start)}"
+        f" + slot * {number(timing.slot)}",
+        f"  let mask = (time ge begin) * (time lt begin + {number(timing.slot - timing.sample_start)})",
+        "  let width = integ(mask)",
     ]
-
-    # Take each line's extremes over the window on both decoders, pushing the points outside the
-    # window past either extreme, and the drawn line's last time between its thresholds
-    for gate in lines_under_test:
-        for prefix, node in (("", gate), ("ref_", f"xspice_{gate}")):
-            lines += [
-                f"  let {prefix}least_{gate}[slot] = vecmin(v({node}) * mask + 1e3 * (1 - mask))",
-                f"  let {prefix}greatest_{gate}[slot] = vecmax(v({node}) * mask - 1e3 * (1 - mask))",
-            ]
-        lines += [
-            f"  let last = vecmax(between_{gate} * after * time)",
-            f"  let settle_{gate}_ns[slot] = 1e9 * (last - update) * (last gt update)",
-        ]
+    for target, node in sampled:
+        lines += window_mean(target, node)
     lines += ["  let slot = slot + 1", "end"]
     return lines
 
 
-def held_analyses(design, codes, tones):
-    """Control lines that hold the chain's latches at each code in turn and read the bank by AC analysis.
+def word_sources(count):
+    """A source for each latch in each slot, and each decoder input at VDDD times its latch in the slot
+    that the level of slot chooses.
 
-    altermod sets each latch's initial state, which the operating point takes, so the circuit is
-    never parsed again. The sweep's three points are the low tone, their mean and the high tone.
+    The inputs select with comparisons only. A B-source with floor() took a hundred times the Newton
+    iterations after an XSPICE transient had run in the same ngspice session.
     """
-    lines_under_test = gates(design)
+    lines = ["Vslot slot 0 0"]
+    for name in banks.SCAN_CHAIN:
+        lines += [f"Vword_{name}_{slot} word_{name}_{slot} 0 0" for slot in range(count)]
+        lines.append(f"B{name} {name} 0 v = {{vddd}} * (")
+        for slot in range(count):
+            join = "+ " if slot else ""
+            lines.append(f"+ {join}v(word_{name}_{slot}) * (v(slot) > {slot - 0.5:g}) * (v(slot) < {slot + 0.5:g})")
+        lines.append("+ )")
+    return lines
+
+
+def held_words(count):
+    """Control lines that set each slot's sources to the levels that the chain latched."""
+    return [
+        "let slot = 0",
+        f"while slot < {count}",
+        *[f"  alter vword_{name}_$&slot dc = {{$chain}}.latched_{name}[slot]" for name in banks.SCAN_CHAIN],
+        "  let slot = slot + 1",
+        "end",
+    ]
+
+
+def held_analyses(count, tones):
+    """Control lines that hold the bank's gates at each slot's decoder levels and read it by AC analysis."""
     plates = [f"cb{k}" for k in range(16)]
-    lines = []
-    for slot, code in enumerate(codes):
-        bits = banks.code_bits(*code)
-        lines += [f"altermod {CONTROL.lower()}:latch_{name} ic={bit}" for name, bit in bits.items()]
-        lines += ["op", "set point = $curplot"]
-        lines += [f"let level_{gate} = v({gate})" for gate in lines_under_test]
+    lines = [
+        "let slot = 0",
+        f"while slot < {count}",
+        *[f"  alter vhold_g{k} dc = level_g{k}[slot]" for k in range(16)],
+        f"  ac lin 3 {number(tones.low_hz)} {number(tones.high_hz)}",
+        "  set sweep = $curplot",
 
         # Read the capacitance from the current's quadrature part, and each plate's share of the top
-        lines += [f"ac lin 3 {number(tones.low_hz)} {number(tones.high_hz)}", "set sweep = $curplot",
-                  "let capacitance = real(-imag(i(Vtop)) / (2 * pi * frequency))",
-                  "let low = capacitance[0]", "let high = capacitance[2]"]
-        lines += [f"let share_{plate} = mag(v(xdut.{plate})[0]) / mag(v(top)[0])" for plate in plates]
+        "  let capacitance = real(-imag(i(Vtop)) / (2 * pi * frequency))",
+        *[f"  let share_{plate} = mag(v(xdut.{plate})[0]) / mag(v(top)[0])" for plate in plates],
 
-        # Copy the readings into the row of this code
-        lines.append("setplot $result")
-        lines += [f"let held_{gate}[{slot}] = {{$point}}.level_{gate}" for gate in lines_under_test]
-        lines += [f"let c_low_ff[{slot}] = 1e15 * {{$sweep}}.low", f"let c_high_ff[{slot}] = 1e15 * {{$sweep}}.high"]
-        lines += [f"let plate_{plate}[{slot}] = {{$sweep}}.share_{plate}" for plate in plates]
+        # Copy the readings into the row of this slot
+        "  setplot $result",
+        "  let c_low_ff[slot] = 1e15 * {$sweep}.capacitance[0]",
+        "  let c_high_ff[slot] = 1e15 * {$sweep}.capacitance[2]",
+        *[f"  let plate_{plate}[slot] = {{$sweep}}.share_{plate}" for plate in plates],
+        "  let slot = slot + 1",
+        "end",
+    ]
     return lines
 
 
 def deck(design, codes=tuple(banks.CCODES), rcodes=None, timing=TIMING, tones=TONES,
          events=f"$ROOT/build/benches/{EVENTS}"):
-    """The cbank bench: each code pair is shifted in through the scan chain and reaches the bank
-    through the drawn decoder; then the chain's latches are held at each code and the bank read by
-    AC analysis. By default a slot's rcode is its ccode, so that every R bank gate goes both ways."""
+    """The cbank bench: the code pairs are shifted through the XSPICE chain and decoder alone, the
+    word that the chain latched in each slot drives the drawn decoder in a DC sweep over the slots,
+    and the bank is read by AC analysis with its gates held at the drawn decoder's levels. By
+    default a slot's rcode is its ccode, so that every R bank gate goes both ways."""
     pairs = code_pairs(codes, rcodes)
+    count = len(pairs)
     inputs, outputs = logic.decoder_ports(design)
-    reference = [f"xspice_{name}" if name in outputs else name for name in control.ports(design)]
     names = columns(design)
-    stop = timing.slot_start(len(pairs))
+    saved = ["vddd", "top", *outputs, *[f"xdut.cb{k}" for k in range(16)]]
 
     lines = [
         f"* cbank bench of twd_cbank, generated by bocsizer netlist from {design.path.as_posix()}, do not edit",
         "",
-        "* Supply the control path. The C bank draws nothing from VCC, whose source only states the corner.",
+        "* Supply the decoder. The C bank draws nothing from VCC, whose source only states the corner.",
         "Vvddd vddd 0 {vddd}",
         "Vvcc vcc 0 {vdd}",
         "",
         "* Drive the top plate in the AC analyses",
         "Vtop top 0 dc 0 ac 1",
         "",
-        "* Bank under test",
-        "Xdut top 0 " + " ".join(f"g{k}" for k in range(16)) + " twd_cbank",
+        "* Bank under test, its gates held at the drawn decoder's levels",
+        "Xdut top 0 " + " ".join(f"hold_g{k}" for k in range(16)) + " twd_cbank",
+        *[f"Vhold_g{k} hold_g{k} 0 0" for k in range(16)],
         "",
-        "* Decoder under test, on the reference chain's latch outputs",
+        "* Words that the chain latched, one chosen by slot",
+        *word_sources(count),
+        "",
+        "* Decoder under test, on the chosen word",
         f"Xdecoder {' '.join(inputs + outputs)} vddd 0 twd_decoder",
         "",
-        "* Load each line with the rest of its switch gates and the bus estimate",
-        *gate_loads(design, present={f"g{k}": 1 for k in range(16)}),
-        "",
-        "* Scan chain and reference decoder, its gate outputs on nodes of their own",
-        f"{CONTROL} " + " ".join(reference) + f" {control.SUBCKT}",
-        *control.subcircuit(design, pairs[0], digital_scan=True),
-        "",
-        "* Drive the scan inputs from a file of digital events. Analog sources would cost the",
-        "* transient about ten time points after each edge.",
-        f"ascan [{' '.join(SCAN_INPUTS)}] scan_events",
-        f'.model scan_events d_source(input_file="{events}")',
+        "* Load each line with its switch gates in every bank and the bus estimate",
+        *gate_loads(design),
         "",
         ".control",
         "set num_threads=1",
-        # Go straight to source stepping in each operating point. With Newton and gmin stepping
-        # tried first, six codes on the extracted decoder took a quarter longer.
-        "option noopiter gminsteps=0",
-        f"tran 1p {number(stop)} 0 {number(timing.max_step)}",
-        *window_loop(design, len(pairs), timing),
+        # Skip gmin stepping. From scratch on the extracted decoder it failed and cost about 90 iterations
+        # before source stepping converged.
+        "option gminsteps=0",
+        *reference_run(design, pairs, events, timing),
+        "",
+        # The deck's own circuit is the second one loaded
+        "setcirc 2",
+        "save " + " ".join(f"v({node})" for node in saved) + " i(vtop)",
+        *held_words(count),
+        f"dc vslot 0 {count - 1} 1",
+        "set levels = $curplot",
         "",
         "setplot new",
         "set result = $curplot",
         f"compose ccode values {' '.join(str(c) for c, _ in pairs)}",
         f"compose rcode values {' '.join(str(r) for _, r in pairs)}",
-        *[f"let {name} = tran1.{name}" for name in names[2:]],
-        *held_analyses(design, pairs, tones),
+        "let supply = {$levels}.v(vddd)",
+        *[f"let latched_{name} = {{$chain}}.latched_{name}" for name in banks.SCAN_CHAIN],
+        *[f"let level_{gate} = {{$levels}}.v({gate})" for gate in outputs],
+        *[f"let ref_{gate} = {{$chain}}.ref_{gate}" for gate in outputs],
+        *[f"let {name} = vector({count})" for name in ["c_low_ff", "c_high_ff", *PLATES]],
+        "",
+        # Power the decoder down for the AC analyses, so that each operating point converges at once
+        "alter vvddd dc = 0",
+        "alter vslot dc = -1",
+        *held_analyses(count, tones),
         "",
         "setscale ccode",
         "set wr_singlescale",
@@ -217,57 +246,57 @@ def deck(design, codes=tuple(banks.CCODES), rcodes=None, timing=TIMING, tones=TO
 
 # Code readback
 
-def window_bit(row, gate, prefix=""):
-    """A gate line's bit over a settled window: high if its least level is high, low if its greatest is low."""
-    supply = row["supply"]
-    if gate_bit(row[f"{prefix}least_{gate}"], supply) == 1:
-        return 1
-    if gate_bit(row[f"{prefix}greatest_{gate}"], supply) == 0:
-        return 0
-    return None
+def latched_code(row):
+    """The code pair that the chain latched in a slot, or None where a latch reads neither 0 V nor 1 V."""
+    bits = [gate_bit(row[f"latched_{name}"], 1.0) for name in banks.SCAN_CHAIN]
+    if None in bits:
+        return None
+    ccode = sum(bit << k for k, bit in enumerate(bits[:5]))
+    rcode = sum(bit << k for k, bit in enumerate(bits[5:]))
+    return ccode, rcode
+
+
+def check_latched(rows):
+    """Raise Withheld unless the chain latched the code under test in every slot."""
+    for slot, row in enumerate(rows):
+        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
+        latched = latched_code(row)
+        if latched != expected:
+            shown = "no code" if latched is None else f"ccode {latched[0]} rcode {latched[1]}"
+            raise Withheld(f"slot {slot}: the chain latched {shown}, the code under test is "
+                           f"ccode {expected[0]} rcode {expected[1]}")
 
 
 def check_code(rows, record):
-    """Raise Withheld unless the drawn decoder's gates apply the code under test in every window
-    of the transient and at every operating point of the AC analyses."""
+    """Raise Withheld unless the drawn decoder's gates apply the code under test in every slot."""
     lines = gates(record)
     for slot, row in enumerate(rows):
         supply = supply_of(row)
-        require_code(slot, row, "the gates apply", [window_bit(row, gate) for gate in lines])
-        require_code(slot, row, "the gates held for the AC analysis apply",
-                     [gate_bit(row[f"held_{gate}"], supply) for gate in lines])
+        require_code(slot, row, "the gates apply", [gate_bit(row[f"level_{gate}"], supply) for gate in lines])
 
 
 # Figures
-
-def span_text(row, gate, prefix):
-    shown = bit_text(window_bit(row, gate, prefix))
-    return f"{row[f'{prefix}least_{gate}']:.3f} V to {row[f'{prefix}greatest_{gate}']:.3f} V ({shown})"
-
 
 def decoder_figures(rows, record):
     """The drawn decoder's gate lines against the XSPICE decoder's, and both against the table."""
     lines = gates(record)
     failures = []
     checked = {"g": 0, "r": 0}
-    settles = []
     for row in rows:
         ccode, rcode = whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode")
-        supply_of(row)
+        supply = supply_of(row)
         expected = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(record.rbank.bits))
         for gate, bit in zip(lines, expected):
             checked[gate[0]] += 1
-            drawn, reference = window_bit(row, gate), window_bit(row, gate, "ref_")
-            if drawn is None or drawn != reference or reference != bit:
+            drawn = row[f"level_{gate}"]
+            drawn_bit, reference_bit = gate_bit(drawn, supply), gate_bit(row[f"ref_{gate}"], 1.0)
+            if drawn_bit is None or drawn_bit != reference_bit or reference_bit != bit:
                 failures.append(f"ccode {ccode} rcode {rcode}, {gate}: the drawn decoder reads "
-                                f"{span_text(row, gate, '')}, the XSPICE decoder {span_text(row, gate, 'ref_')}, "
+                                f"{level_text(drawn, drawn_bit)}, the XSPICE decoder {bit_text(reference_bit)}, "
                                 f"the table {bit}")
-            settle = row[f"settle_{gate}_ns"]
-            settles.append((settle if settle > 0 else 0.0, gate, ccode))
-    slowest = max(settles)
     figures = [("decoder_mismatches", len(failures)), ("decoder_outputs_checked", checked["g"]),
-               ("decoder_rbank_outputs_checked", checked["r"]), ("settle_max_ns", slowest[0])]
-    return figures, failures, slowest
+               ("decoder_rbank_outputs_checked", checked["r"])]
+    return figures, failures
 
 
 def engaged_branches(row):
@@ -329,12 +358,13 @@ def figures(rows, record):
 def report(data, record):
     rows = read_table(data, columns(record))
 
+    # Withhold every figure unless the chain latched each code under test
+    check_latched(rows)
+
     # Print the decoder's figures before the readback, which withholds the bank's
-    values, failures, slowest = decoder_figures(rows, record)
+    values, failures = decoder_figures(rows, record)
     for failure in failures:
         print(f"cbank: {failure}")
-    print(f"cbank: the slowest gate line is {slowest[1]}, settled {slowest[0]:.3f} ns after the update "
-          f"into ccode {slowest[2]}")
     for name, value in values:
         show(name, value)
 

@@ -103,6 +103,18 @@ Each of the 21 outputs ends in a tapered chain of inverters with an even count o
 
 The rises are from the bench `drive` on the extracted `twd_decoder`, in the run `signoff sim signoff/twdriver.toml drive -j 3`. The bench steps every input high at once, so that all 21 lines rise, with each line on its real switch gates in every bank and an ideal 200 fF capacitor for the bus. `python -m bocsizer.benches drive` reads each line's rise from 10 % to 90 % of VDDD and prints `rise_max_ns`, the slowest, with `lines_checked`, the count of lines read, and each line's `rise_NAME_ns`. The project's own rows decoder_rise (at most 1 ns) and decoder_lines (at least 21) hold them at every corner. The slowest line rose in 394 ps at tt and 260 ps at fast_cold.
 
+A second run of the same deck times a code update. It starts at `ccode` 15 and `rcode` 16 and updates the `ccode` to 16 and back, 3.5 ns apart. The update from 15 to 16 flips `c0` to `c4` together, and 19 lines should keep their level through each update. The bench reads, for each update, every line's settling time from the input edge to its last exit from the band of its final level, and the extreme level of every line that should hold.
+
+| Figure | Meaning |
+|---|---|
+| `hold_errors` | line and update pairs where a holding line leaves its band, below 90 % of VDDD holding high or above 10 % holding low |
+| `hold_pairs_checked` | line and update pairs read, 38 |
+| `hold_high_min_v`, `hold_low_max_v` | least level of a line holding high, greatest of a line holding low |
+| `hold_BEFORE_AFTER_NAME_v` | each holding line's extreme in one update |
+| `update_settle_max_ns`, `settle_BEFORE_AFTER_NAME_ns` | the slowest settling time, and each line's |
+
+The project's rows decoder_update_hold (`hold_errors` at most 0) and decoder_update_coverage (at least 38) hold them. In the run `signoff sim signoff/twdriver.toml drive -j 3`, decoder_update_hold failed at every corner, and it stands in `signoff/pending`. In the update from 16 to 15, `g8`, which holds low, rose to 0.84 V at tt, 0.72 V at slow_hot and 1.13 V at fast_cold, where `g9` and `g10` left the band as well. The lines settled within 1.55 ns, 2.49 ns and 1.09 ns. The skew between the decoder's input buffers lets a thermometer output glitch while `c1` to `c4` change together, so the row waits for `twd_top`, whose control path is to decode ahead of the update latches. The update run steps at 10 ps, the coarsest step whose figures kept within 5 mV and 10 ps of a run at 5 ps at every corner, while the rise run keeps 5 ps.
+
 `tests/test_decoder.py` runs the same deck on the schematic at slow_hot, where `g0` rose in 581 ps. That is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises, and the test holds the ratio between 0.8 and 1.4. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
 
 ## Set-up
@@ -141,12 +153,11 @@ CI runs `.ci/run`, which builds from source, runs the tests, runs the sign-off w
 
 ## The C bank bench
 
-The bench `cbank` holds the extracted `twd_cbank`, the extracted `twd_decoder` that drives its gates, and the XSPICE scan chain and decoder. The XSPICE chain's latch outputs reach `twd_decoder` through their `dac_bridge` at VDDD. The XSPICE decoder sits on the same latch outputs as the reference and drives gate nodes of its own. Each line of `twd_decoder` carries the rest of its full load, so that its edges are those of the block. A `g` line carries the switch gates of the other eleven C banks and an `r` line those of the twelve R banks and the replica's four copies, as sg13_lv_nmos instances, and every line carries the 200 fF bus estimate.
+The bench `cbank` reads the extracted `twd_cbank` at each of the 32 codes that the XSPICE scan chain loads, through the extracted `twd_decoder`. Its deck runs two circuits in one ngspice session.
 
-The deck runs in two parts.
-
-1. A transient shifts each of the 32 codes in through the chain at a 100 ps clock and pulses `sle`. The scan inputs are digital events that an XSPICE `d_source` reads from `build/benches/cbank_scan.txt`, which `make` writes beside the deck. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The lines get 3.5 ns from the update to settle. The deck then takes each line's least and greatest level over a 0.5 ns window on both decoders, and the time after the update at which the drawn line last lay between 10 % and 90 % of VDDD.
-2. For each code, `altermod` sets the initial state of the chain's latches to the code, and an operating point and an AC analysis at 10 GHz, 40 GHz and 70 GHz follow. The capacitance at 10 GHz and at 70 GHz comes from the top current's part in quadrature with the top voltage. Each branch is read from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the top voltage.
+1. The XSPICE chain and decoder alone, which the deck's control section builds with `circbyline`, shift in the 32 codes at a 100 ps clock and latch each with an `sle` pulse. The scan inputs are digital events that an XSPICE `d_source` reads from `build/benches/cbank_scan.txt`, which `make` writes beside the deck. A slot's `rcode` equals its `ccode`, so that every R bank gate goes both high and low. The chain starts at the complement of the first code, so that no slot reads right without being shifted. The deck averages each latch and each XSPICE gate line over the last 100 ps of its 1.5 ns slot. This circuit holds no device of the kit and its delays are fixed, so it gives the same words at every corner.
+2. The deck's own circuit holds `twd_decoder`, with each line on its full load, and `twd_cbank`, with its gates on sources of their own. A `g` line carries the switch gates of all twelve C banks and an `r` line those of the twelve R banks and the replica's four copies, as sg13_lv_nmos instances, and every line carries the 200 fF bus estimate. Each decoder input is a B-source at VDDD times its latch's level in the slot that the source `Vslot` selects. A DC sweep of `Vslot` over the slots gives every line's level at every code, each point starting from the one before.
+3. The decoder is then powered down, and for each slot the bank's gate sources take the levels that the drawn lines had. An AC analysis at 10 GHz, 40 GHz and 70 GHz reads the bank. The capacitance at 10 GHz and at 70 GHz comes from the top current's part in quadrature with the top voltage. Each branch is read from its bottom plate's share of the top voltage at 10 GHz. An engaged plate is held near ground by its switch, while an open one follows the capacitive divider at about half the top voltage.
 
 The deck writes one row a code to `cbank.dat`, and `python -m bocsizer.benches cbank` prints the figures.
 
@@ -155,7 +166,6 @@ The deck writes one row a code to `cbank.dat`, and `python -m bocsizer.benches c
 | `decoder_mismatches` | decoder lines that failed the comparison below, over all codes |
 | `decoder_outputs_checked` | C bank lines compared, 16 at each code |
 | `decoder_rbank_outputs_checked` | R bank lines compared, 5 at each code |
-| `settle_max_ns` | the latest time after an update at which a drawn line lay between 10 % and 90 % of VDDD |
 | `monotonic_errors` | codes at which the capacitance does not rise from the code below at either frequency, or the engaged branches differ from the code map |
 | `steps_checked` | code steps that were compared |
 | `cbank_min_ff`, `cbank_max_ff` | least and greatest capacitance at 10 GHz |
@@ -164,17 +174,17 @@ The deck writes one row a code to `cbank.dat`, and `python -m bocsizer.benches c
 | `least_high_step_ff`, `greatest_high_step_ff` | the same at 70 GHz |
 | `step_NN_ff`, `high_step_NN_ff` | the step into code NN at each frequency |
 
-A line reads high when its least level over the window is above 90 % of VDDD, and low when its greatest level is below 10 %. A line is a mismatch when the drawn one reads neither, when it differs from the XSPICE line, or when the XSPICE line differs from the decoder's table at the code under test. The R bank lines count in `decoder_mismatches` like the C bank lines, but they are counted apart in `decoder_rbank_outputs_checked`, so that `decoder_outputs_checked` counts only the 512 C bank lines that the project's row decoder_coverage asks for. The row decoder_agreement holds `decoder_mismatches` to 0.
-
-In the run `signoff sim signoff/twdriver.toml cbank -j 3`, the rows decoder_agreement, decoder_coverage, cbank_monotonic and cbank_coverage were met at the three corners. The slowest line settled 2.69 ns after the update at slow_hot, 1.71 ns at tt and 1.07 ns at fast_cold, each time `g2` on the way into `ccode` 16. That change flips `c1` to `c4` together. The skew between the input buffers, each a pair of unit inverters, lets lines that should stay high dip to about 0.2 V for about a nanosecond, from 1 ns to 2.5 ns after the update at slow_hot. The window therefore opens 3.5 ns after the update. A bank in use sees these dips whenever such a code is loaded, and the specification sets no bound on them.
-
-`tests/test_benches_cbank.py` runs the deck on the schematic at slow_hot with `ccode` 0 and then 2. The first unit's line `g0` rises from 10 % to 90 % in 581 ps, 1.18 times the hand figure C V / I of 494 ps into the same full load, and settles 1.25 ns after the update. The test holds the ratio between 0.8 and 1.4, as `tests/test_decoder.py` does for the drive bench.
+A drawn line reads high above 90 % of VDDD and low below 10 %, and an XSPICE line or a latch reads 1 above 0.9 V and 0 below 0.1 V. A line is a mismatch when the drawn one reads neither, when it differs from the XSPICE line, or when the XSPICE line differs from the decoder's table at the code under test. The R bank lines count in `decoder_mismatches` like the C bank lines, but they are counted apart in `decoder_rbank_outputs_checked`, so that `decoder_outputs_checked` counts only the 512 C bank lines that the project's row decoder_coverage asks for. The row decoder_agreement holds `decoder_mismatches` to 0.
 
 The code map engages the first `ccode >> 1` thermometer units of the fill order, and the small unit when bit 0 is set. It is computed from that rule, not from the decoder's table, so a decoder that swaps two outputs shows up as branch errors even though the total still rises.
 
-After the decoder's figures, the bench reads the applied code back twice, from the drawn lines' windows in the transient and from their levels at each AC analysis's operating point. If either applies a code other than the one under test, or a line is neither high nor low, the bench prints no figure of the bank. A missing event file is caught the same way. ngspice reports it and runs on with the chain at its first code, so the later windows apply the wrong code.
+The bench reads the code back twice. First it reads the word that the chain latched in each slot, and prints no figure at all when a latch reads neither 0 nor 1 or the word differs from the code under test. A missing event file fails there, because ngspice reports it and runs on with the chain at its first state, and so does a word writer that sends the bits in the wrong order. Then it prints the decoder's figures and reads the code from the drawn lines, and prints no figure of the bank when that code differs from the code under test.
 
-The capacitance comes from AC analyses because the transient cannot give it at a bearable cost. The two 10 mV tones that an earlier deck correlated with the top current needed a 0.5 ps step throughout the run, and one iteration of the extracted decoder costs about 6 ms. The AC analysis also reads the settled bank. The tones had read open plates as partly engaged for many nanoseconds after their switches opened, because of the charge that the switches left behind.
+In the run `signoff sim signoff/twdriver.toml cbank -j 3` on the deck of this section, the rows decoder_agreement, decoder_coverage, cbank_monotonic and cbank_coverage were met at the three corners. The capacitance at 10 GHz ran from 39.15 fF to 73.86 fF at tt, 41.40 fF to 79.67 fF at slow_hot and 37.04 fF to 67.75 fF at fast_cold, with steps of 1.05 fF to 1.15 fF at tt.
+
+`tests/test_benches_cbank.py` runs the deck on the schematic at tt with `ccode` 0 to 4. The 10 GHz steps lie within 10 % of the hand calculation and the totals within 3 % of an AC analysis of `twd_cbank` alone with the gates set from the table. It also runs the deck on event files from a copy of the package whose word writer sends the bits in chain order, `tests/cases/reversed_scan_word.patch`. The chain then latches `ccode` 1 as 16 and 2 as 8, the drawn lines apply the same wrong codes, and the bench prints no figure.
+
+The bank is read with the decoder unpowered because every AC analysis begins with an operating point from scratch. On the extracted decoder that took about 68 Newton iterations with source stepping, about 0.5 s at slow_hot, and with the decoder unpowered it takes about 5. The gate sources hold the levels that the drawn lines had, and at slow_hot the totals and plate shares read within 0.14 % of an earlier deck that read the bank on the decoder's own lines. A code update's timing is the drive bench's.
 
 ## The scan bench
 
