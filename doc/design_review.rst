@@ -39,7 +39,7 @@ Findings of the design review
      - The code under test might never reach the banks. An update latch with ``sle`` low starts at 0 whatever the flip-flops hold, and a monotonic check with no compared steps passes.
      - medium
      - Flip-flops and latches both start at the code, every digital delay is written out, every bench reads the code back from the switch gates, and the row cbank_coverage requires 31 compared steps.
-     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_benches_cbank.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 for the second code, and the bench prints only the decoder's figures. The same module feeds the readback single wrong gates, wrong R bank bits and gate levels just past the 10 % and 90 % thresholds, both in the transient's windows and at the AC analyses' operating points. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_benches_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
+     - The cbank_coverage row, met at the three corners by the cbank bench with 31 compared steps. ``tests/test_benches_cbank.py`` runs the cbank deck on the schematic with ccode 3 and then 5 shifted in while the bench expects 4 for the second code, and the bench prints no figure, because the chain latched 5. The same module feeds the readback wrong latches, single wrong gates, wrong R bank bits, and latch and gate levels just past their 10 % and 90 % thresholds. The cbank chain starts at the complement of the first code, so that no slot reads right without being shifted. ``tests/test_control.py`` checks that every XSPICE model writes its delays and that flip-flops and latches both start at a given code. The ac bench starts the chain at the code of the deck's ``ccode`` and ``rcode`` parameters with ``sle`` high, and ``tests/test_benches_ac.py`` runs it on the schematic started at code 31 while the readback expects 30, and the bench prints no figure.
    * - DR-6
      - Committed generated netlists would break the fault runs, because a patched design record rebuilds a layout that no longer matches a committed schematic.
      - medium
@@ -117,3 +117,35 @@ Cases of the review of the control-cell change
      - The C bank bench prints ``cbank.decoder_outputs_checked``, held to at least 512.
      - Built. The C bank bench compares the 21 lines of the extracted ``twd_decoder`` with the XSPICE decoder at each of the 32 codes, counts the 16 C bank lines in ``decoder_outputs_checked`` and the 5 R bank lines apart, and the rows decoder_agreement and decoder_coverage hold the figures at every corner. ``tests/test_benches_cbank.py`` shows that 31 codes give 496 compared lines. On the schematic, ``tests/test_decoder.py`` compares all 21 outputs with the XSPICE decoder at the 16 inputs of ``c1`` to ``c4``, 336 readings at slow_hot, and fails unless every reading is either high or low. The scan bench counts its compared bits in the same way, and the row scan_coverage holds that count to at least 60.
 
+
+Cases of the review of the budget and bench-cost change
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - B-1
+     - A 16-symbol Monte Carlo pattern leaves the symbol two back unbalanced, so a second post-cursor of 1 % moves R_LM by 0.04 and could pass a design whose 64-symbol yield fails.
+     - The Monte Carlo keeps the 64-symbol pattern of the R_LM row.
+     - Waits for the mc bench, which stands in ``signoff/pending`` as mc_yield with its stretch rows.
+   * - B-2
+     - The corrected budget did not close, and it left out the drive bench's update runs, their fault reruns and a virtual environment in each fault copy.
+     - The README's budget table gives each bench's time a run at each corner and how often a CI run makes it, and each landing gives its CI time on 2 cores. What passes 60 minutes stays pending as ``release:budget:transient``.
+     - Built for the benches that exist. The README's CI budget table gives the time of one run of each bench on one thread at each corner, the count of runs in the spec and faults checks, and the CI time on 2 cores with ``taskset -c 0,1``. The C bank bench took 17.2 s at slow_hot, the median of three whole-process runs on one core, against 209 s for the deck before it, and CI on 2 cores took 1593 s at 6c886f8 against 2098 s at ad42c25. ``release:budget:transient`` stays pending for the PAM-4 and Monte Carlo runs.
+   * - B-3
+     - With the latches set directly, a word writer that reverses the bit order would pass the C bank bench, the scan bench and every bench that sets latches by ``.nodeset``.
+     - The C bank bench shifts every code through the XSPICE chain in a run of the chain alone, holds the word that the chain latched, and reads the bank at each corner's operating point from it. A test reverses the writer's bit order and sees the readback fail.
+     - Built. The cbank deck runs the XSPICE chain and decoder in a circuit of their own, and the word that the chain latched in each slot drives the extracted ``twd_decoder``. The bench prints no figure when a slot's latched word differs from the code under test. ``tests/test_benches_cbank.py`` applies ``tests/cases/reversed_scan_word.patch`` to a copy of the package, writes the scan events with it and runs the deck on the schematic. The chain latches ``ccode`` 1 as 16 and 2 as 8, the drawn lines apply the same wrong codes, and the bench prints no figure. The rows cbank_monotonic and cbank_coverage are met at the three corners.
+   * - B-4
+     - Once the C bank bench reads operating points only, a decoder whose ``c4`` path is one gate slower, holding lines low for 2 ns at slow_hot, would pass every row.
+     - The drive bench steps the updates from ``ccode`` 15 to 16 and back at every corner, and the project's row decoder_update_hold counts held lines that leave the 90 % and 10 % bands.
+     - Built, and failing as expected. The drive bench prints every line's settling time and every holding line's extreme in both updates. decoder_update_hold stands in ``signoff/pending``: in the update from 16 to 15, ``g8``, which holds low, rose to 0.72 V at slow_hot, 0.84 V at tt and 1.13 V at fast_cold. decoder_update_coverage, 38 line and update pairs, is met. ``tests/test_benches_drive.py`` compares the reader's extremes with ngspice's own ``meas`` of the same waveforms on the schematic at slow_hot.
+   * - B-5
+     - A comparison of the faster emitter reduction at R bank scale 1 cannot see a reused part that multiplies the rppd conductance by the scale instead of dividing it.
+     - The old and new reductions are compared at both ends of the scale search, at ``ccode`` 0 and 31, at each corner.
+     - Waits for the tool's faster emitter reduction.

@@ -488,7 +488,7 @@ def test_an_open_plate_where_the_map_engages_is_an_error(real_design):
 def test_a_wrong_code_withholds_every_figure(real_design):
     rows = rising(real_design)
     rows[5]["level_g15"] = 0.0
-    with pytest.raises(common.Withheld, match="window 5: the gates apply ccode 4 rcode 16"):
+    with pytest.raises(common.Withheld, match="slot 5: the gates apply ccode 4 rcode 16"):
         cbank.figures(rows, real_design)
 
 
@@ -510,7 +510,7 @@ def test_gate_thresholds(real_design, column, level, withheld):
     assert banks.gate_levels(real_design, 3)[:2] == (1, 0)
     rows[3][column] = level
     if withheld:
-        with pytest.raises(common.Withheld, match="window 3: the gates apply no code"):
+        with pytest.raises(common.Withheld, match="slot 3: the gates apply no code"):
             cbank.figures(rows, real_design)
     else:
         cbank.figures(rows, real_design)

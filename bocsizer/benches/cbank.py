@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from bocsizer import banks, control, logic
-from bocsizer.benches.common import (SCAN_INPUTS, Withheld, bit_text, gate_bit, gate_loads, level_text, number, read_table,
+from bocsizer.benches.common import (SCAN_INPUTS, applied_code, bit_text, gate_bit, gate_loads, level_text, number, read_table,
                                      require_code, scan_events, show, supply_of, whole, window_mean)
 
 DATA = "cbank.dat"
@@ -259,12 +259,7 @@ def latched_code(row):
 def check_latched(rows):
     """Raise Withheld unless the chain latched the code under test in every slot."""
     for slot, row in enumerate(rows):
-        expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
-        latched = latched_code(row)
-        if latched != expected:
-            shown = "no code" if latched is None else f"ccode {latched[0]} rcode {latched[1]}"
-            raise Withheld(f"slot {slot}: the chain latched {shown}, the code under test is "
-                           f"ccode {expected[0]} rcode {expected[1]}")
+        require_code(f"slot {slot}", row, "the chain latched", latched_code(row))
 
 
 def check_code(rows, record):
@@ -272,7 +267,8 @@ def check_code(rows, record):
     lines = gates(record)
     for slot, row in enumerate(rows):
         supply = supply_of(row)
-        require_code(slot, row, "the gates apply", [gate_bit(row[f"level_{gate}"], supply) for gate in lines])
+        bits = [gate_bit(row[f"level_{gate}"], supply) for gate in lines]
+        require_code(f"slot {slot}", row, "the gates apply", applied_code(bits))
 
 
 # Figures

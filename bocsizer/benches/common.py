@@ -222,13 +222,12 @@ def supply_of(row):
     return row["supply"]
 
 
-def require_code(slot, row, what, bits):
-    """Raise Withheld unless the gate bits apply the row's code under test."""
+def require_code(place, row, what, applied):
+    """Raise Withheld unless the code pair applied, None where undecided, is the row's code under test."""
     expected = (whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode"))
-    applied = applied_code(bits)
     if applied != expected:
         shown = "no code" if applied is None else f"ccode {applied[0]} rcode {applied[1]}"
-        raise Withheld(f"window {slot}: {what} {shown}, the code under test is "
+        raise Withheld(f"{place}: {what} {shown}, the code under test is "
                        f"ccode {expected[0]} rcode {expected[1]}")
 
 
@@ -238,4 +237,4 @@ def check_point_code(rows):
         supply = supply_of(row)
         bits = [gate_bit(row[f"gate_g{k}"], supply) for k in range(16)]
         bits += [gate_bit(row[f"gate_r{k}"], supply) for k in range(5)]
-        require_code(slot, row, "the gates apply", bits)
+        require_code(f"window {slot}", row, "the gates apply", applied_code(bits))

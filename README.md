@@ -360,7 +360,7 @@ Generated schematics and decks begin with a line that names their generator. GDS
 
 These rules hold for every bench.
 
-- Every bench reads the applied code back from the switch gates and prints no figure of what it measures when that code differs from the code under test. The C bank bench prints its decoder figures all the same, since they judge the gates themselves.
+- Every bench reads the applied code back from the switch gates and prints no figure of what it measures when that code differs from the code under test. The C bank bench prints its decoder figures all the same, since they judge the gates themselves, as long as the chain latched the code under test.
 - ngspice ties every node named `gnd` to ground, even a subcircuit's port. Copies of `twd_rbank` cannot be stacked for that reason, so the bias replica uses its own copy of the R bank with a `bottom` port.
 - Signoff asks every deck at the specification's corners to use `{vdd}`. The C bank draws nothing from VCC, so the cbank deck holds a VCC source that feeds nothing and only states the corner's supply.
 
@@ -370,24 +370,30 @@ These rules hold for every bench.
 
 ## Design notes
 
-Each step of a CI run is timed when it lands, and the table below gives the latest figures. They come from `signoff run signoff/twdriver.toml -j 6` on this 8-core machine and from single runs of one thread, as named.
+Each step of a CI run is timed when it lands. The CI budget below gives the time of one run of each bench on one thread at each corner and how many runs a CI run makes of it. The times come from the run decks of the CI run of 6c886f8, which ngspice ran again one at a time on one otherwise idle core, and from `signoff sim signoff/twdriver.toml agreement -j 1` for the agreement bench. The faults check runs only the row that a fault names, in the patched copy, so a bench that a fault guards runs three more times for each such fault.
+
+| Bench | tt | slow_hot | fast_cold | Runs in the spec check | Runs in the faults check |
+|---|---|---|---|---|---|
+| cbank | 16.0 s | 16.6 s | 16.4 s | 3 | 6, for `swapped_decoder` and `miswired_decoder` |
+| ac, a run at each of 4 codes | 8.6 s to 10.1 s | 70.6 s to 87.2 s | 96.9 s to 119.5 s | 12 | none |
+| agreement | 8.2 s of ngspice and 5.3 s of the tool | 98.2 s and 6.1 s | 122.6 s and 5.3 s | 3 | none |
+| scan | 109.0 s | 89.3 s | 113.4 s | 3 | 3, for `scan_reset_default` |
+| drive | 39.9 s | 40.4 s | 33.8 s | 3 | 3, for `weak_r4_driver` |
+
+The whole CI run of 6c886f8 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1593 s and ended SIGNOFF OPEN. The tests took 236 s, the build with an externally managed python3 51 s, the spec check 853 s and the faults check 401 s. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
 
 | Step | Measured |
 |---|---|
-| one cbank run, 32 codes on the extracted `twd_cbank` and `twd_decoder` | 105 s at tt, 118 s at slow_hot and 110 s at fast_cold, of one thread each with three runs sharing the machine, of which the transient took 71 s to 80 s |
-| one ac run, six extracted stages | 58 s of one thread at slow_hot, about half of it in the operating point |
-| the ac rows, 3 corners by 4 codes | 204 s of the spec check with 6 threads, which also holds the cbank runs |
+| one cbank run, 32 codes on the extracted `twd_cbank` and `twd_decoder` | 17.2 s at slow_hot, the median of three whole-process runs pinned to one core, against 209 s for the deck of ad42c25 timed the same way |
 | one transient of six extracted stages, 1.3 ns at a 1 ps maximum step | 114 s of one thread at tt |
 | the same transient on the schematic | 11.6 s of one thread at tt |
-| one scan run, 100 ns on the extracted `twd_scan` | 73 s at tt, 63 s at slow_hot and 80 s at fast_cold, of one thread each with four runs sharing the machine |
-| one drive run, 3 ns on the extracted `twd_decoder` | 14 s for the three corners with 3 threads |
-| drc, lvs and pex of all five cells | 11 s with `--only drc,lvs,pex`, of which drc took 10 s |
-| one agreement run, the tool and the extracted ac bench at the default code | ngspice 5.6 s at tt, 57 s at slow_hot and 66 s at fast_cold, and the tool 3.3 s to 3.6 s, of one thread each in `signoff sim signoff/twdriver.toml agreement -j 3` |
+| drc, lvs and pex of all five cells | 39 s, 36 s and 36 s in the CI run of 6c886f8 |
 | `make setup`, the clone's own `build/venv` | 10 s to 12 s on a fresh clone and 9 s to 11 s in a copy made with `cp -a`, which `make` replaces; in the faults check's copies, whose environment signoff points at the copy, `make` kept it and installed nothing |
-| a whole CI run on a clean clone of f63ea05, held to 2 cores by `taskset -c 0,1` | 1905 s, of which the tests took 184 s, the build with an externally managed python3 39 s, the spec check 814 s and the faults check, four faults, 820 s. The decks are the same as in the run of d4ca858, which took 1495 s, with 622 s for the spec check and 668 s for the faults check |
 
-The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping and took 24 s at slow_hot. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
+The ac deck runs one operating point and one sweep, because every analysis of the extracted amplifier repeats its operating point, which needs gmin stepping at slow_hot and fast_cold. An earlier deck with a separate 2 GHz analysis took 76 s. The transient was the ac deck at tt with a 10 GHz sine in place of the AC source and `tran 1p 1.3n 0 1p` in place of the analyses, run once outside CI on signoff's extracted netlist.
 
-The cbank run took about 75 s a corner while the XSPICE decoder drove the bank, and it now takes about one and a half times that. The transient holds the extracted `twd_decoder`, which Magic extracts as 568 transistors, one a finger, and 1873 wiring capacitors, so a Newton iteration costs about 6 ms against about 2 ms on the schematic. At tt the 32 slots took 4,457 time points and 11,858 iterations. With analog sources on the scan inputs they took 11,636 points and 31,036 iterations, because each breakpoint at a source's edge cost about ten time points, so the deck now reads its scan inputs as digital events. The window reduction and the 32 operating points and AC analyses take the other 31 s to 38 s. In a CI run the bench runs twelve times, at three corners in the spec check, again in the clean run of the faults check, and for each of the two decoder faults. CI took 728 s on 2 cores before the bench held the drawn decoder, 1806 s with the decoder and analog scan sources, and 1396 s with digital ones.
+The C bank bench costs a tenth of its former time. Its deck of ad42c25 ran the 32 codes through a 164 ns transient of the chain, the extracted `twd_decoder` and the bank, and then an operating point and an AC analysis at each code, and every `ac` in ngspice repeats its operating point from scratch. Magic extracts `twd_decoder` as 568 transistors, one a finger, so a Newton iteration costs about 8 ms at slow_hot, and an operating point from scratch about 68 iterations with source stepping. The present deck runs the XSPICE chain alone, steps the drawn decoder through the codes with a DC sweep at about 35 iterations a code, powers the decoder down so that each AC analysis's operating point converges in about 5 iterations, and saves only the nodes that it reads. At slow_hot, in one run on one core, the DC sweep took 10.6 s, the 32 AC analyses 3.6 s and the chain and the parsing of the netlist the rest.
 
-The transient does not fit the plan's budget. An R_LM run of the 64-symbol pattern with its warm-up covers about 2 ns, which is about 175 s at 88 s a nanosecond. The 12 R_LM runs and the 40 Monte Carlo samples then need about 76 minutes on 2 cores, against 17 minutes planned, and `signoff/pending` holds that as `release:budget:transient`.
+The drive bench's update run added about 25 s a corner. It runs at a 10 ps maximum step after the rise run's 3 ns at 5 ps.
+
+The amplifier's transient does not fit the plan's budget. An R_LM run of the 64-symbol pattern with its warm-up covers about 2 ns, which is about 175 s at 88 s a nanosecond. The 12 R_LM runs and the 40 Monte Carlo samples then need about 76 minutes on 2 cores, against 17 minutes planned, and `signoff/pending` holds that as `release:budget:transient`.
