@@ -106,6 +106,12 @@ def gate_levels(design, ccode):
     return tuple(int(k in engaged) for k in range(16))
 
 
+def line_levels(design, ccode, rcode):
+    """Levels of all gate lines, g0 to g15 and then r0 up, that the decoder gives for a code pair."""
+    check_rcode(rcode)
+    return gate_levels(design, ccode) + tuple(rcode >> k & 1 for k in range(design.rbank.bits))
+
+
 def code_bits(ccode, rcode):
     """Each scan bit's value, by name, for a code pair."""
     check_ccode(ccode)

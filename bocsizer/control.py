@@ -55,8 +55,9 @@ def models(initial):
     return bridge_models() + gate_models() + state_models(initial)
 
 
-def chain(default):
+def chain():
     """Flip-flops and update latches in chain order; srst sets the bits whose default is 1."""
+    default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     lines = []
     data = "dsdi"
     for name in banks.SCAN_CHAIN:
@@ -117,13 +118,12 @@ def subcircuit(design, initial=None):
     if initial is None:
         initial = (banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     start = parameter_bits() if initial == "parameters" else banks.code_bits(*initial)
-    default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
     lines = [f".subckt {SUBCKT} {' '.join(ports(design))}"]
 
     # Bridge the scan inputs
     lines.append("ainputs [sclk sdi sle srst] [dsclk dsdi dsle dsrst] scan_in")
 
-    flops, last = chain(default)
+    flops, last = chain()
     lines += flops
     lines.append(f"asdo [{last}] [sdo] scan_out")
     lines += decoder(design)
@@ -142,8 +142,7 @@ def subcircuit(design, initial=None):
 def reference_path(design, initial):
     """The XSPICE chain and decoder alone, their digital inputs on dsclk, dsdi, dsle and dsrst, starting
     at the code pair initial. Each latch and gate line drives a node of its own name at 0 V or 1 V."""
-    default = banks.code_bits(banks.DEFAULT_CCODE, banks.DEFAULT_RCODE)
-    lines, _ = chain(default)
+    lines, _ = chain()
     lines += decoder(design)
 
     # Bridge the latches and gate lines to bit levels

@@ -256,3 +256,15 @@ def test_rbank_at_rcode_31(real_design):
 def test_rcode_out_of_range_fails(real_design, rcode):
     with pytest.raises(ValueError, match="outside 0 to 31"):
         banks.rbank_ohm(real_design, rcode)
+
+
+def test_line_levels_follow_the_c_bank_gates_and_the_rcode_bits(real_design):
+    levels = banks.line_levels(real_design, 9, 0b10110)
+    assert levels[:16] == banks.gate_levels(real_design, 9)
+    assert levels[16:] == (0, 1, 1, 0, 1)
+
+
+@pytest.mark.parametrize("rcode", [-1, 32])
+def test_line_levels_refuse_an_rcode_out_of_range(real_design, rcode):
+    with pytest.raises(ValueError):
+        banks.line_levels(real_design, 9, rcode)

@@ -281,7 +281,7 @@ def decoder_figures(rows, record):
     for row in rows:
         ccode, rcode = whole(row["ccode"], "ccode"), whole(row["rcode"], "rcode")
         supply = supply_of(row)
-        expected = banks.gate_levels(record, ccode) + tuple(rcode >> k & 1 for k in range(record.rbank.bits))
+        expected = banks.line_levels(record, ccode, rcode)
         for gate, bit in zip(lines, expected):
             checked[gate[0]] += 1
             drawn = row[f"level_{gate}"]

@@ -179,8 +179,7 @@ def rise_figures(rows, record, timing=TIMING):
 def line_levels(record, ccode, rcode):
     """Each gate line's bit for a code pair, from the decoder's table and the rcode's bits."""
     _, outputs = logic.decoder_ports(record)
-    resistor_gates = tuple(rcode >> k & 1 for k in range(record.rbank.bits))
-    return dict(zip(outputs, banks.gate_levels(record, ccode) + resistor_gates))
+    return dict(zip(outputs, banks.line_levels(record, ccode, rcode)))
 
 
 def settle_ns(times, levels, supply, high, start):
