@@ -135,20 +135,26 @@ def drawn_emitter(design, network, passives, ccode, rcode, factor, hz):
     for drain, _, gate, _ in network.switches:
         if gate not in levels:
             raise extracted.ExtractedError(f"a switch on {drain} takes gate line {gate}, which no code sets")
-    values = (passives.rppd_scale * factor, passives.cmim_scale, passives.switch_on_ohm_um, passives.switch_off_ff_um,
-              passives.switch_off_ohm_um)
-    return _drawn_emitter(network, tuple(sorted(levels.items())), values, tuple(hz))
+    values = (passives.cmim_scale, passives.switch_on_ohm_um, passives.switch_off_ff_um, passives.switch_off_ohm_um)
+    modes = emitter_modes(network, tuple(sorted(levels.items())), values, passives.rppd_scale * factor)
+    y = modes.admittance(hz)
+
+    # Fold the two emitters into the differential half
+    return ((y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 2)[:, None, None]
 
 
 def forget_reductions():
-    """Drop the kept emitter reductions, so that the next prediction makes its own."""
-    _drawn_emitter.cache_clear()
+    """Drop the kept emitter networks and their modal forms, so that the next prediction makes its own."""
+    emitter_modes.cache_clear()
+    emitter_stamps.cache_clear()
 
 
-# Keep the reductions, since a sizing search asks for the same corner and code at every candidate
+# Keep the stamped network a corner and code, since the R bank scale search only reweights its rppd
 @functools.lru_cache(maxsize=64)
-def _drawn_emitter(network, levels, values, hz):
-    rppd_scale, cmim_scale, on_ohm_um, off_ff_um, off_ohm_um = values
+def emitter_stamps(network, levels, values):
+    """The drawn emitter side on its extracted nets, with the two emitters first and every rppd at unit
+    scale under a kind of its own."""
+    cmim_scale, on_ohm_um, off_ff_um, off_ohm_um = values
     levels = dict(levels)
     net = stage.Network()
     node = lambda name: "0" if name in network.grounds else name
@@ -161,7 +167,7 @@ def _drawn_emitter(network, levels, values, hz):
     for a, b, ff in network.capacitors:
         net.capacitor(node(a), node(b), ff)
     for a, b, w_um, l_um in network.rppd:
-        net.resistor(node(a), node(b), banks.rppd_ohm(w_um, l_um) * rppd_scale)
+        net.resistor(node(a), node(b), banks.rppd_ohm(w_um, l_um), kind="rppd")
     for a, b, w_um, l_um in network.mims:
         net.capacitor(node(a), node(b), banks.cmim_ff(w_um, l_um) * cmim_scale)
     for drain, source, gate, w_um in network.switches:
@@ -171,12 +177,18 @@ def _drawn_emitter(network, levels, values, hz):
             for terminal in (drain, source):
                 if node(terminal) != "0":
                     off_switch(net, node(terminal), w_um, off_ff_um, off_ohm_um)
+    return net
 
-    # Fold the two emitters into the differential half
-    y = net.reduce(list(network.emitters), list(hz))
-    half = ((y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 2)[:, None, None]
-    half.setflags(write=False)
-    return half
+
+# Keep the modal forms, since a sizing search asks for the same corner, code and scale at every candidate
+@functools.lru_cache(maxsize=256)
+def emitter_modes(network, levels, values, rppd_scale):
+    """The modal form of the drawn emitter side with every rppd at rppd_scale, for any frequency."""
+    net = emitter_stamps(network, levels, values)
+    try:
+        return net.modes(list(network.emitters), {"rppd": 1 / rppd_scale})
+    except ValueError as error:
+        raise extracted.ExtractedError(f"the drawn emitter side does not reduce: {error}") from None
 
 
 def emitter_elements(net, design, passives, ccode, rcode, bank_ohm, parasitics, hz, node, emitter_ph=0.0):

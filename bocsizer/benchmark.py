@@ -18,6 +18,9 @@ BANDWIDTH_BOUND_PCT = 10.0
 PEAKING_BOUND_DB = 1.0
 PEAKING_COMPARED_DB = 3.0
 
+# Least ratio of ngspice's time to the tool's over all runs
+RATIO_MIN = 100
+
 
 @dataclass(frozen=True)
 class Row:
@@ -154,9 +157,12 @@ def report(rows):
     misses = [(r, found) for r in rows if (found := r.misses())]
     for r, found in misses:
         lines.append(f"miss: {r.point} {r.corner} ccode {r.ccode} rcode {r.rcode}: {', '.join(found)}")
+    fast = spice / tool >= RATIO_MIN
+    if not fast:
+        lines.append(f"miss: ngspice took {spice / tool:.1f} times the tool's time, under {RATIO_MIN}")
     lines.append(f"{len(rows) - len(misses)} of {len(rows)} within {GAIN_BOUND_DB:g} dB and {BANDWIDTH_BOUND_PCT:g} %; "
                  f"tool {tool:.2f} s, ngspice {spice:.1f} s, ratio {spice / tool:.0f}")
-    return "\n".join(lines), not misses
+    return "\n".join(lines), fast and not misses
 
 
 def main(argv=None):

@@ -40,6 +40,7 @@ class Cell:
     resistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    derived: dict = field(default_factory=dict, repr=False, compare=False)
 
 
 @dataclass(frozen=True)
@@ -320,4 +321,8 @@ def parasitics(path, design, passives, rcode, bank_ohm):
     """Parasitics of the extracted cell at one code, with bank_ohm the schematic R bank at the corner."""
     cell = read_cell(path)
     common, differential = emitter_resistance(cell, design, passives, rcode)
-    return Parasitics(capacitances(cell), common - bank_ohm, differential - bank_ohm, emitter_network(cell))
+
+    # Derive the wiring and the emitter side once, since read_cell returns the same cell while the file stays the same
+    if not cell.derived:
+        cell.derived.update(capacitances=capacitances(cell), emitter=emitter_network(cell))
+    return Parasitics(cell.derived["capacitances"], common - bank_ohm, differential - bank_ohm, cell.derived["emitter"])

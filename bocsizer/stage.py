@@ -60,16 +60,29 @@ def rc_degenerated_gm(gm, cpi, rb, re, ce, w):
 
 # Nodal networks
 
+# Frequency of the real shift at which the modal form factors G + sC. Any positive value serves;
+# one inside the band keeps both parts of the sum on a like scale.
+MODAL_SHIFT_HZ = 50e9
+
+# Share of a node's own entry below which its row sum reads as no path to ground
+GROUND_TOLERANCE = 1e-9
+
+# Kinds of stamp that the admittance matrix takes
+MATRIX_KINDS = ("g", "c", "k")
+
+
 class Network:
     """Conductances, capacitances, inductances and transconductances between named nodes; '0' is ground.
 
     The admittance matrix at angular frequency w is G + jwC + K / jw, built for many frequencies at once.
+    Conductances stamped under a kind of their own stay out of G until modes weights them in.
     """
 
     def __init__(self):
         self.nodes = {}
-        self.stamps = {"g": [], "c": [], "k": []}
+        self.stamps = {kind: [] for kind in MATRIX_KINDS}
         self.tables = []
+        self.built = {}
 
     def index(self, node):
         if node == "0":
@@ -77,16 +90,17 @@ class Network:
         return self.nodes.setdefault(node, len(self.nodes))
 
     def stamp(self, kind, out_plus, out_minus, in_plus, in_minus, value):
-        self.stamps[kind].append((self.index(out_plus), self.index(out_minus),
-                                  self.index(in_plus), self.index(in_minus), value))
+        self.built.clear()
+        self.stamps.setdefault(kind, []).append((self.index(out_plus), self.index(out_minus),
+                                                 self.index(in_plus), self.index(in_minus), value))
 
-    def conductance(self, a, b, siemens):
-        self.stamp("g", a, b, a, b, siemens)
+    def conductance(self, a, b, siemens, kind="g"):
+        self.stamp(kind, a, b, a, b, siemens)
 
-    def resistor(self, a, b, ohm):
+    def resistor(self, a, b, ohm, kind="g"):
         if ohm <= 0:
             raise ValueError(f"a resistor between {a} and {b} needs a positive value, not {ohm}")
-        self.conductance(a, b, 1 / ohm)
+        self.conductance(a, b, 1 / ohm, kind)
 
     def capacitor(self, a, b, ff):
         self.stamp("c", a, b, a, b, ff * 1e-15)
@@ -116,17 +130,25 @@ class Network:
         self.tables.append((tuple(self.index(node) for node in nodes), y))
 
     def part(self, kind):
+        """The matrix of one kind of stamp, built once until the next stamp."""
         size = len(self.nodes)
+        if (kind, size) in self.built:
+            return self.built[(kind, size)]
         matrix = np.zeros((size, size))
-        for row_plus, row_minus, col_plus, col_minus, value in self.stamps[kind]:
+        for row_plus, row_minus, col_plus, col_minus, value in self.stamps.get(kind, ()):
             for row, row_sign in ((row_plus, 1), (row_minus, -1)):
                 for col, col_sign in ((col_plus, 1), (col_minus, -1)):
                     if row is not None and col is not None:
                         matrix[row, col] += row_sign * col_sign * value
+        matrix.setflags(write=False)
+        self.built[(kind, size)] = matrix
         return matrix
 
     def matrices(self, hz):
         """Admittance matrices, one a frequency."""
+        weighted = [kind for kind, stamps in self.stamps.items() if stamps and kind not in MATRIX_KINDS]
+        if weighted:
+            raise ValueError(f"conductances of kind {', '.join(weighted)} take a weight, which only modes applies")
         w = 2 * np.pi * np.asarray(hz, dtype=float)[:, None, None]
         y = self.part("g") + 1j * w * self.part("c") + self.part("k") / (1j * w)
         for ports, table in self.tables:
@@ -150,6 +172,20 @@ class Network:
         d = y[:, inner][:, :, inner]
         return a - b @ np.linalg.solve(d, c)
 
+    def modes(self, ports, weights=None, shift_hz=MODAL_SHIFT_HZ):
+        """The admittance at the ports of a network of conductances and capacitances, in modal form.
+
+        weights maps a kind of stamp to the factor that its conductances take in G.
+        """
+        if self.stamps["k"] or self.tables:
+            raise ValueError("only conductances and capacitances have a modal form")
+        weights = weights or {}
+        unweighted = [kind for kind, stamps in self.stamps.items() if stamps and kind not in MATRIX_KINDS + tuple(weights)]
+        if unweighted:
+            raise ValueError(f"conductances of kind {', '.join(unweighted)} have no weight")
+        g = self.part("g") + sum(factor * self.part(kind) for kind, factor in weights.items())
+        return Modes(g, self.part("c"), [self.nodes[p] for p in ports], list(self.nodes), shift_hz)
+
     def solve(self, hz, currents):
         """Node voltages for currents injected at named nodes, one row a frequency."""
         y = self.matrices(hz)
@@ -157,6 +193,84 @@ class Network:
         for node, amps in currents.items():
             source[self.nodes[node]] += amps
         return np.linalg.solve(y, np.broadcast_to(source, (len(hz), len(self.nodes)))[..., None])[..., 0]
+
+
+class Modes:
+    """The admittance at the ports of a reciprocal network of conductances and capacitances, G + sC.
+
+    A direct reduction solves the inner nodes once a frequency. Here one Cholesky factor of the inner
+    block at a real shift, A = G + s0 C = L L^T, and one eigendecomposition L^-1 C L^-T = Q diag(lam) Q^T
+    serve every frequency, since the inner block at s is then L Q (I + (s - s0) diag(lam)) Q^T L^T.
+    """
+
+    def __init__(self, g, c, ports, names, shift_hz=MODAL_SHIFT_HZ):
+        g, c = np.asarray(g, dtype=float), np.asarray(c, dtype=float)
+        for what, matrix in (("conductance", g), ("capacitance", c)):
+            if np.abs(matrix - matrix.T).max(initial=0) > 1e-12 * np.abs(matrix).max(initial=0):
+                raise ValueError(f"the {what} matrix is not symmetric, so the network is not reciprocal")
+        floating = unreached(g, c, ports)
+        if floating:
+            shown = ", ".join(names[k] for k in floating[:5])
+            raise ValueError(f"{len(floating)} nodes reach neither a port nor ground, such as {shown}")
+        self.shift = 2 * np.pi * shift_hz
+
+        # Condense the inner nodes without capacitance first. Their rows of G + sC do not depend on s,
+        # so one solve of G removes them exactly, and on the drawn emitter side they are a third.
+        ports = list(ports)
+        resistive = [k for k in range(len(g)) if k not in set(ports) and not c[k].any()]
+        if resistive:
+            rest = [k for k in range(len(g)) if k not in set(resistive)]
+            g = g[np.ix_(rest, rest)] - g[np.ix_(rest, resistive)] @ np.linalg.solve(
+                g[np.ix_(resistive, resistive)], g[np.ix_(resistive, rest)])
+            c = c[np.ix_(rest, rest)]
+            ports = [rest.index(k) for k in ports]
+        inner = [k for k in range(len(g)) if k not in set(ports)]
+        self.port_g = g[np.ix_(ports, ports)]
+        self.port_c = c[np.ix_(ports, ports)]
+        self.values = np.zeros(len(inner))
+        self.conductive = np.zeros((len(inner), len(ports)))
+        self.capacitive = np.zeros((len(inner), len(ports)))
+        if not inner:
+            return
+
+        # Factor the shifted inner block and diagonalise the capacitance in its metric
+        try:
+            lower = np.linalg.cholesky(g[np.ix_(inner, inner)] + self.shift * c[np.ix_(inner, inner)])
+        except np.linalg.LinAlgError:
+            raise ValueError("the inner nodes' matrix is not positive definite, so an element is negative") from None
+        inverse = np.linalg.inv(lower)
+        scaled = inverse @ c[np.ix_(inner, inner)] @ inverse.T
+        self.values, vectors = np.linalg.eigh((scaled + scaled.T) / 2)
+
+        # Carry the ports' coupling into the modes
+        self.conductive = vectors.T @ (inverse @ g[np.ix_(inner, ports)])
+        self.capacitive = vectors.T @ (inverse @ c[np.ix_(inner, ports)])
+
+    def admittance(self, hz):
+        """Admittance matrices at the ports, one a frequency."""
+        s = 2j * np.pi * np.asarray(hz, dtype=float)
+        coupling = self.conductive + s[:, None, None] * self.capacitive
+        weights = 1 / (1 + (s[:, None] - self.shift) * self.values)
+        inner = np.einsum("fmp,fm,fmq->fpq", coupling, weights, coupling)
+        return self.port_g + s[:, None, None] * self.port_c - inner
+
+
+def unreached(g, c, held):
+    """Indexes of the nodes that no chain of conductances and capacitances joins to a held node or to ground."""
+    size = len(g)
+    links = (g != 0) | (c != 0)
+    np.fill_diagonal(links, False)
+    grounded = set(held)
+    for matrix in (g, c):
+        sums = np.abs(matrix.sum(axis=1))
+        grounded.update(np.flatnonzero(sums > GROUND_TOLERANCE * np.abs(np.diag(matrix))).tolist())
+    reached, frontier = set(grounded), list(grounded)
+    while frontier:
+        for other in np.flatnonzero(links[frontier.pop()]).tolist():
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    return [k for k in range(size) if k not in reached]
 
 
 def npn_elements(network, device, collector, base, emitter, name):

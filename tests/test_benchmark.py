@@ -82,6 +82,14 @@ def test_report_lists_each_miss():
     assert text.splitlines()[-1].startswith("1 of 2 within")
 
 
+@pytest.mark.parametrize("spice_s, fast", [(9.9, False), (10.1, True)])
+def test_report_holds_the_tool_to_a_hundred_times_ngspice(spice_s, fast):
+    text, within = benchmark.report([row(times=(0.05, spice_s / 2)), row(point="b", times=(0.05, spice_s / 2))])
+    print(text)
+    assert within == fast
+    assert ("miss: ngspice took 99.0 times the tool's time, under 100" in text.splitlines()) == (not fast)
+
+
 def test_report_refuses_a_zero_time():
     with pytest.raises(agreement.AgreementError, match="reads zero"):
         benchmark.report([row(times=(0.0, 10.0))])
