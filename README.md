@@ -262,10 +262,12 @@ The tool predicts the amplifier's response without a circuit simulator. It reads
 
 The emitter network is modelled branch by branch. Each R bank branch is its rppd in series with its switch, and each C bank unit its MIM in series with its switch. A closed switch is its on-resistance at the corner. An open one is the off switch's capacitance in series with its resistance, which the device run reads from one sg13_lv_nmos at 10 GHz with its drain at the Q2 emitter's level. The device run also measures the drawn R bank at the code, and the tool scales every rppd of the bank by one factor so that the branches give that resistance at DC. With an extracted netlist, the tool takes the emitter side as drawn instead. It reads every wiring resistor and capacitor between the two Q2 emitters, the banks' own nets, the gate lines and `gnd`, with every rppd, MIM and switch there, stamps them on their extracted nets, and reduces that network of both halves to the admittance that one emitter sees in differential mode. Return paths that both halves share drop out of that admittance, as they do in the bench.
 
+The emitter side is linear, so the tool reduces it once a corner and code for every frequency. The extracted emitter side has 325 to 431 nets, by code. The tool first condenses the 143 nets that have no capacitance with one solve of the conductances. It then factors the rest at a real shift, G + s0 C at 50 GHz, and diagonalises C in that factor's metric, so that the emitters' admittance at any frequency is a sum over 182 to 288 modes. A direct reduction, which solves the inner nets at each of the 110 frequencies, made a prediction take 2.3 s to 4.2 s on one thread, and the modal form 0.06 s to 0.11 s, for the same twelve predictions at each corner with `ccode` 0 and `rcode` 31 or `ccode` 31 and `rcode` 0 at R bank scales 0.8 and 1.25, run one after the other on one core. The tool keeps the stamped network of each corner and code, with the rppd under a weight of their own, so that another R bank scale only reweights them before the modal step. `tests/test_reduction.py` holds the modal form to a direct solve of a small network at three frequencies, and to the direct reduction on the extracted `twd_cell` at each corner, at `ccode` 0 with `rcode` 31 and `ccode` 31 with `rcode` 0, at R bank scales 0.8 and 1.25, with and without the emitter path's inductance. There the gain, bandwidth and peaking agree within 0.01 dB and 0.1 %.
+
 | Module | What it computes |
 |---|---|
 | `bocsizer/line.py` | line impedance and cutoff (Equations 3.1-2 and 3.1-3), delay a section, padding for equal delay, reflection and return loss of a termination (3.1-4 and the corrected 3.1-5) |
-| `bocsizer/stage.py` | input capacitance and conductance of the plain and the degenerated stage (3.1-6 to 3.1-9, corrected), effective gm with its pole (3.1-10 and 3.1-11), the RC-degenerated gm (3.1-12), and the nodal networks |
+| `bocsizer/stage.py` | input capacitance and conductance of the plain and the degenerated stage (3.1-6 to 3.1-9, corrected), effective gm with its pole (3.1-10 and 3.1-11), the RC-degenerated gm (3.1-12), and the nodal networks with the modal form of a network of conductances and capacitances |
 | `bocsizer/device.py` | npn13G2 parameters and the corner's rppd, switch, off switch and MIM values from one ngspice operating point, cached by the deck's text |
 | `bocsizer/extracted.py` | the extracted cell's wiring capacitances on the half-circuit, its emitter side element by element, and the resistance from each Q2 emitter to ground through the drawn R bank |
 | `bocsizer/amplifier.py` | the stage bias from the replica, the emitter network, the half-stage two-port, the amplifier's response, midband gain and 3-dB bandwidth |
@@ -300,26 +302,26 @@ The bench `agreement` runs the tool as a signoff command on the extracted `twd_c
 
 Before the tool modelled each R bank branch and took the emitter side as drawn, its bandwidth error at tt was 6.7 %.
 
-The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31. With the extracted cell, the tool as it then was read 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool now reads 29.3 fF and 11.8 fF, so its proposal would be 73.2 pH sections with 17.5 fF of padding, for a predicted worst bandwidth of 94.6 GHz against 92.7 GHz at the record's 70 pH, with six stages and the same IREF. Its usable R bank span is scales 0.8 to 1.1 of the record's, 9.6 ohm to 17.6 ohm. At fast_cold the report shows a negative input conductance of the stage at 50 GHz, down to -0.53 mS with `ccode` 31 and `rcode` 0, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it. The whole report with the extracted netlist took 176 s of one thread on this machine, its device runs included.
+The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31. With the extracted cell, the tool as it then was read 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool now reads 29.3 fF and 11.8 fF, so its proposal would be 73.2 pH sections with 17.5 fF of padding, for a predicted worst bandwidth of 94.6 GHz against 92.7 GHz at the record's 70 pH, with six stages and the same IREF. Its usable R bank span is scales 0.8 to 1.1 of the record's, 9.6 ohm to 17.6 ohm. At fast_cold the report shows a negative input conductance of the stage at 50 GHz, down to -0.53 mS with `ccode` 31 and `rcode` 0, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it. The whole report with the extracted netlist took 176 s of one thread on this machine at d4ca858, its device runs included. With the modal reduction and the device runs cached, it took 14.4 s on one core at 5df82b2, the median of three runs, and printed the same report as the code before it.
 
 The emitter path adds inductance that extraction leaves out. `bocsizer size --emitter-path` puts the record's `emitter_path_ph`, 28 pH, in series with each Q2 emitter and prints the worst bandwidth with and without it. With the extracted netlist, the worst bandwidth fell from 92.7 GHz to 62.6 GHz, at slow_hot with `ccode` 0 and `rcode` 31, where it was 95.2 GHz without the inductance. The gain did not move. Signoff's benches have no emitter inductance, so the option is off unless you ask for it.
 
-`make bench` compares the tool with ngspice at the record and at five other design points, and `doc/tool_agreement.md` reports the run. Its run on the code of commit d4ca858 kept all 72 runs within the project's bounds of 1.0 dB and 10 %. The worst gain error was -0.16 dB and the worst bandwidth error +9.6 %, at seven stages on 80 pH lines at fast_cold with `ccode` 0 and `rcode` 31. The peaking followed ngspice within 0.31 dB wherever ngspice peaked by less than 3 dB. At the record's point the run printed these figures. Each time is one thread, the tool's with its device runs cached, and the tool took 21.5 s for its twelve predictions against 482 s for ngspice. Most of a prediction's time goes into reducing the extracted emitter side, which the tool keeps for the next prediction at the same corner and code.
+`make bench` compares the tool with ngspice at the record and at five other design points, and `doc/tool_agreement.md` reports the run. Its run on the code of commit d4ca858 kept all 72 runs within the project's bounds of 1.0 dB and 10 %. The worst gain error was -0.16 dB and the worst bandwidth error +9.6 %, at seven stages on 80 pH lines at fast_cold with `ccode` 0 and `rcode` 31. The peaking followed ngspice within 0.31 dB wherever ngspice peaked by less than 3 dB. The run on the code of commit 5df82b2, with the modal reduction, printed every figure the same to its last digit. The tool took 7.96 s for the 72 predictions and ngspice 5888 s, 740 times longer, where the run of d4ca858 gave 123 s against 3562 s. At the record's point the run of 5df82b2 printed these figures. Each time is one thread, the tool's with its device runs cached and its reduction made afresh, and the tool took 1.28 s for its twelve predictions against 742 s for ngspice.
 
 | Corner | ccode, rcode | Gain, tool | Gain, ngspice | Bandwidth, tool | Bandwidth, ngspice | Peaking, tool | Peaking, ngspice | Tool | ngspice |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 0 | 13.20 dB | 13.33 dB | 153.8 GHz | 150.6 GHz | 1.63 dB | 1.43 dB | 2.39 s | 5.5 s |
-| tt | 0, 31 | 14.50 dB | 14.59 dB | 139.5 GHz | 131.5 GHz | 0.00 dB | 0.00 dB | 1.82 s | 5.7 s |
-| tt | 31, 0 | 13.21 dB | 13.34 dB | 147.1 GHz | 146.9 GHz | 2.06 dB | 1.89 dB | 1.80 s | 5.8 s |
-| tt | 31, 31 | 14.50 dB | 14.59 dB | 130.5 GHz | 130.1 GHz | 0.31 dB | 0.25 dB | 1.28 s | 5.2 s |
-| slow_hot | 0, 0 | 11.93 dB | 12.04 dB | 109.6 GHz | 106.9 GHz | 0.48 dB | 0.30 dB | 2.56 s | 55.8 s |
-| slow_hot | 0, 31 | 13.04 dB | 13.12 dB | 95.2 GHz | 91.5 GHz | 0.00 dB | 0.00 dB | 1.94 s | 45.4 s |
-| slow_hot | 31, 0 | 11.93 dB | 12.05 dB | 106.0 GHz | 105.9 GHz | 0.83 dB | 0.67 dB | 1.36 s | 50.7 s |
-| slow_hot | 31, 31 | 13.05 dB | 13.12 dB | 92.7 GHz | 93.0 GHz | 0.00 dB | 0.00 dB | 1.07 s | 46.2 s |
-| fast_cold | 0, 0 | 14.45 dB | 14.61 dB | 197.3 GHz | 194.9 GHz | 3.40 dB | 3.18 dB | 2.25 s | 58.9 s |
-| fast_cold | 0, 31 | 15.92 dB | 16.02 dB | 195.1 GHz | 192.9 GHz | 1.50 dB | 1.23 dB | 1.78 s | 65.3 s |
-| fast_cold | 31, 0 | 14.46 dB | 14.61 dB | 194.3 GHz | 193.2 GHz | 3.44 dB | 3.51 dB | 1.97 s | 67.7 s |
-| fast_cold | 31, 31 | 15.92 dB | 16.02 dB | 191.7 GHz | 190.7 GHz | 1.58 dB | 1.62 dB | 1.25 s | 70.1 s |
+| tt | 0, 0 | 13.20 dB | 13.33 dB | 153.8 GHz | 150.6 GHz | 1.63 dB | 1.43 dB | 0.129 s | 8.3 s |
+| tt | 0, 31 | 14.50 dB | 14.59 dB | 139.5 GHz | 131.5 GHz | 0.00 dB | 0.00 dB | 0.088 s | 8.6 s |
+| tt | 31, 0 | 13.21 dB | 13.34 dB | 147.1 GHz | 146.9 GHz | 2.06 dB | 1.89 dB | 0.064 s | 8.7 s |
+| tt | 31, 31 | 14.50 dB | 14.59 dB | 130.5 GHz | 130.1 GHz | 0.31 dB | 0.25 dB | 0.055 s | 8.0 s |
+| slow_hot | 0, 0 | 11.93 dB | 12.04 dB | 109.6 GHz | 106.9 GHz | 0.48 dB | 0.30 dB | 0.090 s | 85.4 s |
+| slow_hot | 0, 31 | 13.04 dB | 13.12 dB | 95.2 GHz | 91.5 GHz | 0.00 dB | 0.00 dB | 0.074 s | 73.5 s |
+| slow_hot | 31, 0 | 11.93 dB | 12.05 dB | 106.0 GHz | 105.9 GHz | 0.83 dB | 0.67 dB | 0.164 s | 84.0 s |
+| slow_hot | 31, 31 | 13.05 dB | 13.12 dB | 92.7 GHz | 93.0 GHz | 0.00 dB | 0.00 dB | 0.157 s | 78.3 s |
+| fast_cold | 0, 0 | 14.45 dB | 14.61 dB | 197.3 GHz | 194.9 GHz | 3.40 dB | 3.18 dB | 0.154 s | 97.5 s |
+| fast_cold | 0, 31 | 15.92 dB | 16.02 dB | 195.1 GHz | 192.9 GHz | 1.50 dB | 1.23 dB | 0.116 s | 94.3 s |
+| fast_cold | 31, 0 | 14.46 dB | 14.61 dB | 194.3 GHz | 193.2 GHz | 3.44 dB | 3.51 dB | 0.106 s | 93.7 s |
+| fast_cold | 31, 31 | 15.92 dB | 16.02 dB | 191.7 GHz | 190.7 GHz | 1.58 dB | 1.62 dB | 0.082 s | 101.2 s |
 
 
 ## Commands

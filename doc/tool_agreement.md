@@ -33,7 +33,16 @@ make bench JOBS=5
 
 ## Results
 
-The run of `make bench JOBS=5` on the code of commit d4ca858, on this 8-core machine, kept all 72 runs within the bounds. The tool took 123 s for the 72 predictions and ngspice 3562 s of one thread, 29 times longer.
+The run of `make bench JOBS=5` on the code of commit d4ca858, on this 8-core machine, kept all 72 runs within the bounds. The run on the code of commit 5df82b2, whose tool reduces the drawn emitter side in a modal form, printed every figure of the tables below the same to its last digit.
+
+| Run | Tool, 72 predictions | ngspice, one thread | Ratio |
+|---|---|---|---|
+| d4ca858, direct reduction at each frequency | 123 s | 3562 s | 29 |
+| 5df82b2, modal reduction | 7.96 s | 5888 s | 740 |
+
+Each prediction was timed with its device runs cached and its reduction made afresh. In the run of 5df82b2 one prediction took 0.055 s to 0.24 s, against 1.1 s to 2.6 s in the run of d4ca858. The ngspice runs of 5df82b2 took 1.65 times as long in all as those of d4ca858, with nothing else running on the machine, and the cause was not looked into. `make bench` fails when the ratio falls under 100.
+
+A whole sizing report with the extracted netlist, `bocsizer size design/twdriver.toml --netlist build/extracted/twd_cell.spice` with its device runs cached, took 14.4 s of one thread at 5df82b2, the median of three runs on one core. It printed the same report as the code of e24f137, before the modal reduction.
 
 | Point | Worst gain error | Worst bandwidth error | Worst peaking error, ngspice under 3 dB |
 |---|---|---|---|
