@@ -215,7 +215,7 @@ class Modes:
         self.shift = 2 * np.pi * shift_hz
 
         # Condense the inner nodes without capacitance first. Their rows of G + sC do not depend on s,
-        # so one solve of G removes them exactly, and on the drawn emitter side they are a third.
+        # so one solve of G removes them exactly, and on the drawn emitter side they are a third or more.
         ports = list(ports)
         resistive = [k for k in range(len(g)) if k not in set(ports) and not c[k].any()]
         if resistive:

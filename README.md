@@ -372,17 +372,17 @@ These rules hold for every bench.
 
 ## Design notes
 
-Each step of a CI run is timed when it lands. The CI budget below gives the time of one run of each bench on one thread at each corner and how many runs a CI run makes of it. The times come from the run decks of the CI run of 6c886f8, which ngspice ran again one at a time on one otherwise idle core, and from `signoff sim signoff/twdriver.toml agreement -j 1` for the agreement bench. The faults check runs only the row that a fault names, in the patched copy, so a bench that a fault guards runs three more times for each such fault.
+Each step of a CI run is timed when it lands. The CI budget below gives the time of one run of each bench on one thread at each corner and how many runs a CI run makes of it. The times come from the run decks of the CI run of 6c886f8, which ngspice ran again one at a time on one otherwise idle core, and from `signoff sim signoff/twdriver.toml agreement -j 1` on the code of fe3acb9, pinned to one core, for the agreement bench. The faults check runs only the row that a fault names, in the patched copy, so a bench that a fault guards runs three more times for each such fault.
 
 | Bench | tt | slow_hot | fast_cold | Runs in the spec check | Runs in the faults check |
 |---|---|---|---|---|---|
 | cbank | 16.0 s | 16.6 s | 16.4 s | 3 | 6, for `swapped_decoder` and `miswired_decoder` |
 | ac, a run at each of 4 codes | 8.6 s to 10.1 s | 70.6 s to 87.2 s | 96.9 s to 119.5 s | 12 | none |
-| agreement | 8.2 s of ngspice and 5.3 s of the tool | 98.2 s and 6.1 s | 122.6 s and 5.3 s | 3 | none |
+| agreement | 7.4 s of ngspice and 0.60 s of the tool | 83.4 s and 1.02 s | 99.3 s and 0.92 s | 3 | none |
 | scan | 109.0 s | 89.3 s | 113.4 s | 3 | 3, for `scan_reset_default` |
 | drive | 39.9 s | 40.4 s | 33.8 s | 3 | 3, for `weak_r4_driver` |
 
-The whole CI run of 6c886f8 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1593 s and ended SIGNOFF OPEN. The tests took 236 s, the build with an externally managed python3 51 s, the spec check 853 s and the faults check 401 s. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
+The whole CI run of fe3acb9 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1416 s and ended SIGNOFF OPEN. The tests took 256 s, the build with an externally managed python3 43 s, the spec check 700 s and the faults check 371 s. The run of 6c886f8 took 1593 s, with 236 s for the tests, 853 s for the spec check and 401 s for the faults check. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
 
 | Step | Measured |
 |---|---|

@@ -42,7 +42,7 @@ The run of `make bench JOBS=5` on the code of commit d4ca858, on this 8-core mac
 
 Each prediction was timed with its device runs cached and its reduction made afresh. In the run of 5df82b2 one prediction took 0.055 s to 0.24 s, against 1.1 s to 2.6 s in the run of d4ca858. The ngspice runs of 5df82b2 took 1.65 times as long in all as those of d4ca858, with nothing else running on the machine, and the cause was not looked into. `make bench` fails when the ratio falls under 100.
 
-A whole sizing report with the extracted netlist, `bocsizer size design/twdriver.toml --netlist build/extracted/twd_cell.spice` with its device runs cached, took 14.4 s of one thread at 5df82b2, the median of three runs on one core. It printed the same report as the code of e24f137, before the modal reduction.
+A whole sizing report with the extracted netlist, `bocsizer size design/twdriver.toml --netlist build/extracted/twd_cell.spice` with its device runs cached, took 14.4 s of one thread at 5df82b2, the median of three runs on one core. It printed the same report as the code of e24f137, before the modal reduction, which took 268 s for it in one run on one core while CI ran on two others.
 
 | Point | Worst gain error | Worst bandwidth error | Worst peaking error, ngspice under 3 dB |
 |---|---|---|---|
