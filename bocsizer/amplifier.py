@@ -130,16 +130,24 @@ def cbank_capacitance_ff(design, ccode, passives, hz):
 def drawn_emitter(design, network, passives, ccode, rcode, factor, hz):
     """The extracted emitter side of both halves, reduced to the admittance that one Q2 emitter sees in
     differential mode, one a frequency. The emitters are the network's ports, every other net is free."""
-    levels = {f"g{k}": on for k, on in enumerate(banks.gate_levels(design, ccode))}
-    levels.update({f"r{bit}": bool(rcode >> bit & 1) for bit in range(design.rbank.bits)})
+    levels, values = emitter_key(design, network, passives, ccode, rcode)
+    return differential_half(emitter_modes(network, levels, values, passives.rppd_scale * factor).admittance(hz))
+
+
+def emitter_key(design, network, passives, ccode, rcode):
+    """The gate line levels of a code pair and the bank values of a corner, by which the stamped emitter
+    side is kept."""
+    names = [f"g{k}" for k in range(16)] + [f"r{bit}" for bit in range(design.rbank.bits)]
+    levels = dict(zip(names, banks.line_levels(design, ccode, rcode)))
     for drain, _, gate, _ in network.switches:
         if gate not in levels:
             raise extracted.ExtractedError(f"a switch on {drain} takes gate line {gate}, which no code sets")
     values = (passives.cmim_scale, passives.switch_on_ohm_um, passives.switch_off_ff_um, passives.switch_off_ohm_um)
-    modes = emitter_modes(network, tuple(sorted(levels.items())), values, passives.rppd_scale * factor)
-    y = modes.admittance(hz)
+    return tuple(sorted(levels.items())), values
 
-    # Fold the two emitters into the differential half
+
+def differential_half(y):
+    """The admittance of one half in differential mode, from the two emitters' matrices, one a frequency."""
     return ((y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 2)[:, None, None]
 
 

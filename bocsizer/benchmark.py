@@ -157,12 +157,12 @@ def report(rows):
     misses = [(r, found) for r in rows if (found := r.misses())]
     for r, found in misses:
         lines.append(f"miss: {r.point} {r.corner} ccode {r.ccode} rcode {r.rcode}: {', '.join(found)}")
-    fast = spice / tool >= RATIO_MIN
-    if not fast:
-        lines.append(f"miss: ngspice took {spice / tool:.1f} times the tool's time, under {RATIO_MIN}")
+    ratio = spice / tool
+    if ratio < RATIO_MIN:
+        lines.append(f"miss: ngspice took {ratio:.1f} times the tool's time, under {RATIO_MIN}")
     lines.append(f"{len(rows) - len(misses)} of {len(rows)} within {GAIN_BOUND_DB:g} dB and {BANDWIDTH_BOUND_PCT:g} %; "
-                 f"tool {tool:.2f} s, ngspice {spice:.1f} s, ratio {spice / tool:.0f}")
-    return "\n".join(lines), fast and not misses
+                 f"tool {tool:.2f} s, ngspice {spice:.1f} s, ratio {ratio:.0f}")
+    return "\n".join(lines), ratio >= RATIO_MIN and not misses
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bocsizer import banks
+from bocsizer import banks, stage
 
 # Half-circuit nodes of twd_cell, named by the net of each side
 HALF_NODES = {
@@ -284,12 +284,7 @@ def emitter_resistance(cell, design, passives, rcode):
     for net in emitters + [GROUND]:
         if net not in joined:
             raise ExtractedError(f"net {net} has no resistive path in {cell.name}")
-    reached, frontier = set(emitters), list(emitters)
-    while frontier:
-        for other in joined[frontier.pop()]:
-            if other not in reached:
-                reached.add(other)
-                frontier.append(other)
+    reached = stage.reach(emitters, joined.get)
     if GROUND not in reached:
         raise ExtractedError(f"the emitters of {cell.name} reach no gnd port through resistance")
 

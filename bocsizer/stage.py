@@ -75,7 +75,7 @@ class Network:
     """Conductances, capacitances, inductances and transconductances between named nodes; '0' is ground.
 
     The admittance matrix at angular frequency w is G + jwC + K / jw, built for many frequencies at once.
-    Conductances stamped under a kind of their own stay out of G until modes weights them in.
+    Conductances stamped under a kind of their own stay out of G until a weight brings them in.
     """
 
     def __init__(self):
@@ -144,13 +144,18 @@ class Network:
         self.built[(kind, size)] = matrix
         return matrix
 
-    def matrices(self, hz):
+    def conductances(self, weights=None):
+        """G, with the conductances of each other kind times its weight, where weights maps kinds to factors."""
+        weights = weights or {}
+        unweighted = [kind for kind, stamps in self.stamps.items() if stamps and kind not in MATRIX_KINDS + tuple(weights)]
+        if unweighted:
+            raise ValueError(f"conductances of kind {', '.join(unweighted)} have no weight")
+        return self.part("g") + sum(factor * self.part(kind) for kind, factor in weights.items())
+
+    def matrices(self, hz, weights=None):
         """Admittance matrices, one a frequency."""
-        weighted = [kind for kind, stamps in self.stamps.items() if stamps and kind not in MATRIX_KINDS]
-        if weighted:
-            raise ValueError(f"conductances of kind {', '.join(weighted)} take a weight, which only modes applies")
         w = 2 * np.pi * np.asarray(hz, dtype=float)[:, None, None]
-        y = self.part("g") + 1j * w * self.part("c") + self.part("k") / (1j * w)
+        y = self.conductances(weights) + 1j * w * self.part("c") + self.part("k") / (1j * w)
         for ports, table in self.tables:
             if table.shape[0] != len(hz):
                 raise ValueError(f"a port table holds {table.shape[0]} frequencies, not {len(hz)}")
@@ -159,9 +164,9 @@ class Network:
                     y[:, row, col] += table[:, i, j]
         return y
 
-    def reduce(self, ports, hz):
+    def reduce(self, ports, hz, weights=None):
         """Admittance matrices seen at the ports, every other node left free, one a frequency."""
-        y = self.matrices(hz)
+        y = self.matrices(hz, weights)
         keep = [self.nodes[p] for p in ports]
         inner = [k for k in range(len(self.nodes)) if k not in keep]
         a = y[:, keep][:, :, keep]
@@ -179,12 +184,8 @@ class Network:
         """
         if self.stamps["k"] or self.tables:
             raise ValueError("only conductances and capacitances have a modal form")
-        weights = weights or {}
-        unweighted = [kind for kind, stamps in self.stamps.items() if stamps and kind not in MATRIX_KINDS + tuple(weights)]
-        if unweighted:
-            raise ValueError(f"conductances of kind {', '.join(unweighted)} have no weight")
-        g = self.part("g") + sum(factor * self.part(kind) for kind, factor in weights.items())
-        return Modes(g, self.part("c"), [self.nodes[p] for p in ports], list(self.nodes), shift_hz)
+        return Modes(self.conductances(weights), self.part("c"), [self.nodes[p] for p in ports], list(self.nodes),
+                     shift_hz)
 
     def solve(self, hz, currents):
         """Node voltages for currents injected at named nodes, one row a frequency."""
@@ -216,15 +217,16 @@ class Modes:
 
         # Condense the inner nodes without capacitance first. Their rows of G + sC do not depend on s,
         # so one solve of G removes them exactly, and on the drawn emitter side they are a third or more.
-        ports = list(ports)
-        resistive = [k for k in range(len(g)) if k not in set(ports) and not c[k].any()]
+        held = set(ports)
+        resistive = [k for k in range(len(g)) if k not in held and not c[k].any()]
         if resistive:
-            rest = [k for k in range(len(g)) if k not in set(resistive)]
+            rest = sorted(set(range(len(g))) - set(resistive))
             g = g[np.ix_(rest, rest)] - g[np.ix_(rest, resistive)] @ np.linalg.solve(
                 g[np.ix_(resistive, resistive)], g[np.ix_(resistive, rest)])
             c = c[np.ix_(rest, rest)]
             ports = [rest.index(k) for k in ports]
-        inner = [k for k in range(len(g)) if k not in set(ports)]
+        held = set(ports)
+        inner = [k for k in range(len(g)) if k not in held]
         self.port_g = g[np.ix_(ports, ports)]
         self.port_c = c[np.ix_(ports, ports)]
         self.values = np.zeros(len(inner))
@@ -264,13 +266,19 @@ def unreached(g, c, held):
     for matrix in (g, c):
         sums = np.abs(matrix.sum(axis=1))
         grounded.update(np.flatnonzero(sums > GROUND_TOLERANCE * np.abs(np.diag(matrix))).tolist())
-    reached, frontier = set(grounded), list(grounded)
+    reached = reach(grounded, lambda node: np.flatnonzero(links[node]).tolist())
+    return [k for k in range(size) if k not in reached]
+
+
+def reach(start, neighbours):
+    """Every node that a chain of links joins to one of start, start included."""
+    reached, frontier = set(start), list(start)
     while frontier:
-        for other in np.flatnonzero(links[frontier.pop()]).tolist():
+        for other in neighbours(frontier.pop()):
             if other not in reached:
                 reached.add(other)
                 frontier.append(other)
-    return [k for k in range(size) if k not in reached]
+    return reached
 
 
 def npn_elements(network, device, collector, base, emitter, name):

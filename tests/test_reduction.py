@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import ROOT
 
-from bocsizer import amplifier, banks, device, extracted, sizing, stage
+from bocsizer import amplifier, device, extracted, sizing, stage
 
 HZ = [1e9, 50e9, 300e9]
 SCALES = (0.8, 1.25)
@@ -104,7 +104,7 @@ def test_inductance_fails():
 def test_kind_without_weight_fails():
     with pytest.raises(ValueError, match="kind rppd have no weight"):
         ladder().modes(["p", "q"])
-    with pytest.raises(ValueError, match="kind rppd take a weight"):
+    with pytest.raises(ValueError, match="kind rppd have no weight"):
         ladder().reduce(["p", "q"], HZ)
 
 
@@ -134,35 +134,15 @@ def extracted_cell():
 
 
 def direct_emitter(design, network, passives, ccode, rcode, factor, hz):
-    """The emitter half as a direct reduction gives it: every element stamped at its value and the inner
-    nodes solved at each frequency. It is kept, since the emitter path's inductance lies outside it."""
-    key = (network, ccode, rcode, passives.rppd_scale * factor, repr(passives), tuple(hz))
-    if key in KEPT:
-        return KEPT[key]
-    levels = {f"g{k}": on for k, on in enumerate(banks.gate_levels(design, ccode))}
-    levels.update({f"r{bit}": bool(rcode >> bit & 1) for bit in range(design.rbank.bits)})
-    net = stage.Network()
-    node = lambda name: "0" if name in network.grounds else name
-    for name in network.emitters:
-        net.index(name)
-    for a, b, ohm in network.resistors:
-        net.resistor(node(a), node(b), ohm)
-    for a, b, ff in network.capacitors:
-        net.capacitor(node(a), node(b), ff)
-    for a, b, w_um, l_um in network.rppd:
-        net.resistor(node(a), node(b), banks.rppd_ohm(w_um, l_um) * passives.rppd_scale * factor)
-    for a, b, w_um, l_um in network.mims:
-        net.capacitor(node(a), node(b), banks.cmim_ff(w_um, l_um) * passives.cmim_scale)
-    for drain, source, gate, w_um in network.switches:
-        if levels[gate]:
-            net.resistor(node(drain), node(source), passives.switch_on_ohm_um / w_um)
-        else:
-            for terminal in (drain, source):
-                if node(terminal) != "0":
-                    amplifier.off_switch(net, node(terminal), w_um, passives.switch_off_ff_um,
-                                         passives.switch_off_ohm_um)
-    y = net.reduce(list(network.emitters), list(hz))
-    KEPT[key] = ((y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 2)[:, None, None]
+    """The emitter half as a direct reduction gives it: the stamped emitter side, every rppd scaled here,
+    and the inner nodes solved at each frequency. It is kept, since the emitter path's inductance lies
+    outside it."""
+    scale = passives.rppd_scale * factor
+    levels, values = amplifier.emitter_key(design, network, passives, ccode, rcode)
+    key = (network, levels, values, scale, tuple(hz))
+    if key not in KEPT:
+        net = amplifier.emitter_stamps(network, levels, values)
+        KEPT[key] = amplifier.differential_half(net.reduce(list(network.emitters), list(hz), {"rppd": 1 / scale}))
     return KEPT[key]
 
 
