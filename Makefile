@@ -5,7 +5,7 @@ VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 RECORD := design/twdriver.toml
 CELLS := twd_cbank twd_rbank twd_cell twd_scan twd_decoder
-BENCHES := cbank ac scan drive
+BENCHES := cbank ac scan drive kick
 SOURCES := $(RECORD) $(wildcard bocsizer/*.py) $(wildcard bocsizer/benches/*.py)
 LAYOUT_SOURCES := $(SOURCES) $(wildcard bocsizer/layout/*.py)
 

@@ -3,9 +3,9 @@
 from pathlib import Path
 
 from bocsizer import netlist
-from bocsizer.benches import ac, cbank, drive, scan
+from bocsizer.benches import ac, cbank, drive, kick, scan
 
-MODULES = {"cbank": cbank, "ac": ac, "scan": scan, "drive": drive}
+MODULES = {"cbank": cbank, "ac": ac, "scan": scan, "drive": drive, "kick": kick}
 BENCHES = tuple(MODULES)
 
 # Files that a deck reads beside it, with their writers

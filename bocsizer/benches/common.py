@@ -139,6 +139,16 @@ def replica(design):
     return lines
 
 
+def bias_devices(design):
+    """The bias network's npn13G2 by name, each with its collector and emitter nodes."""
+    return {
+        "replica_cascode": ("reference", "replica_middle"),
+        "replica": ("replica_middle", "replica_0"),
+        "level": ("vcc", "level"),
+        "follower": ("follower", "bias"),
+    }
+
+
 def gate_loads(design, present=None):
     """Each gate line's switches in every bank as sg13_lv_nmos instances, and its bus as a capacitor.
     present maps a line to the banks on it that the deck holds itself, which the load leaves out."""
