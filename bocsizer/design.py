@@ -65,7 +65,6 @@ SCHEMA = {
         "iref_ma": float,
         "replica_nx": int,
         "follower_nx": int,
-        "follower_load_ohm": float,
         "pulldown_ohm": float,
         "decoupling_pf": float,
         "vcas_drop_v": float,
@@ -288,7 +287,7 @@ def check(design):
         raise DesignError(
             f"{path}: [amplifier] replica_nx {amp.replica_nx} must divide [cell] q2_nx {cell.q2_nx}, "
             "because the replica's emitter resistor is that many R banks in series")
-    for key in ("follower_load_ohm", "pulldown_ohm", "decoupling_pf", "vcas_drop_v"):
+    for key in ("pulldown_ohm", "decoupling_pf", "vcas_drop_v"):
         if amp.values[key] <= 0:
             raise DesignError(f"{path}: [amplifier] {key} must be positive")
 

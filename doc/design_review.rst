@@ -149,3 +149,19 @@ Cases of the review of the budget and bench-cost change
      - A comparison of the faster emitter reduction at R bank scale 1 cannot see a reused part that multiplies the rppd conductance by the scale instead of dividing it.
      - The old and new reductions are compared at both ends of the scale search, at ``ccode`` 0 and 31, at each corner.
      - Built. The tool keeps the stamped emitter side of each corner and code with the rppd under a weight of their own, and each R bank scale reweights them before the modal reduction. ``tests/test_reduction.py`` predicts the extracted ``twd_cell`` at each corner, at ``ccode`` 0 with ``rcode`` 31 and ``ccode`` 31 with ``rcode`` 0, at scales 0.8 and 1.25, with and without the emitter path's 28 pH, once with the modal reduction and once with a direct reduction of the same stamped network at each frequency, whose rppd the test weights by its own scale. It fails when the gain or peaking differ by more than 0.01 dB or the bandwidth by more than 0.1 %. In its run on one core the largest differences were 3.5e-12 dB of gain, 4.9e-11 % of bandwidth and 3.1e-12 dB of peaking. The same file checks that the weight divides the rppd conductance at both scales on a small network.
+
+Faults found in the built amplifier
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Fault
+     - Fix
+     - Status
+   * - A-1
+     - With 2 kohm in the bias follower's collector, the bias loop oscillated near 2 GHz at slow_hot and at minimum supplies.
+     - A diode-connected npn13G2 replaces the resistor.
+     - Built. bias_decay and bias_decay_mc are met, and the fault ``undamped_bias`` misses bias_decay_mc.

@@ -1,6 +1,7 @@
 # Kick bench
 
 import math
+import re
 
 import pytest
 
@@ -51,6 +52,12 @@ def test_every_bias_device_is_read(real_design):
         name = words[0][2:]
         assert (words[1], words[3]) == devices[name], name
         assert words[5] == "npn13G2"
+
+
+def test_second_follower_collector_is_a_diode(real_design):
+    deck = kick.deck(real_design).splitlines()
+    assert f"XQdiode vcc vcc follower 0 npn13G2 Nx={real_design.amplifier.follower_nx}" in deck
+    assert not [line for line in deck if line.startswith("XRfollower")]
 
 
 # Figures from written data
@@ -153,7 +160,7 @@ def test_decay_picks_late_over_middle_in_both_orders():
     assert kick.decay(middle=1e-5, late=4e-5) == pytest.approx(4.0)
 
 
-@pytest.mark.parametrize("low, high", [("replica", "level"), ("level", "replica")])
+@pytest.mark.parametrize("low, high", [("replica", "diode"), ("diode", "replica")])
 def test_bias_vce_least_and_greatest_in_both_orders(tmp_path, real_design, low, high):
     vce = {name: 1.2 for name in common.bias_devices(real_design)}
     vce[low], vce[high] = 0.7, 1.9
@@ -221,3 +228,30 @@ def test_entry_prints_the_figures(tmp_path, real_design, record_path, monkeypatc
     for name in ("applied_ccode = 0", "applied_rcode = 31", "decay = 0.3"):
         assert name in printed
 
+
+# Simulation on the schematic
+
+def test_schematic_bench_settles_at_the_minimum_supplies(real_design, tmp_path, ngspice):
+    from test_benches_ac import TT, schematic_deck, write_cells
+    folder = tmp_path / "bench"
+    write_cells(folder, real_design)
+
+    # Measure each window's swing a second way, with ngspice's own measure. It also takes the values at
+    # the window's ends between samples, so the two agree to 5e-3 rather than to the printed digits.
+    check = [f"meas tran {name}_pp pp v(reference) from={window[0]:g} to={window[1]:g}"
+             for name, window in (("early", kick.EARLY), ("middle", kick.MIDDLE), ("late", kick.LATE))]
+    check += [f'echo "{name} $&{name}_pp"' for name in ("early", "middle", "late")]
+    deck = schematic_deck(kick.deck(real_design), 16, 16, check)
+    assert ".param vdd=3.6" in TT and ".param vddd=1.2" in TT
+    deck = deck.replace(".param vdd=3.6\n", ".param vdd=3.42\n").replace(".param vddd=1.2\n", ".param vddd=1.08\n")
+    output = ngspice(folder, deck)
+    found = dict(kick.read_figures(folder / kick.DATA, real_design))
+    print(found)
+
+    for name in ("early", "middle", "late"):
+        second = float(re.search(rf"^{name} (\S+)$", output, re.MULTILINE).group(1)) * 1e3
+        print(f"{name} swing {found[f'reference_{name}_mv']:.6g} mV, ngspice measure {second:.6g} mV")
+        assert found[f"reference_{name}_mv"] == pytest.approx(second, rel=5e-3)
+    assert found["reference_early_mv"] > 10
+    assert found["decay"] <= 0.5
+    assert 0.4 <= found["bias_vce_min_v"] <= found["bias_vce_max_v"] <= 2.0

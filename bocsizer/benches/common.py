@@ -128,11 +128,15 @@ def replica(design):
     for k in range(count):
         below = "0" if k == count - 1 else f"replica_{k + 1}"
         lines.append(f"XRreplica{k} replica_{k} {below} {resistor_gates} {REPLICA_RBANK}")
+
+    # Hang the second follower's collector on a diode-connected twin rather than a resistor. A
+    # resistor there lets the collector swing, and the bias loop then oscillates near 2 GHz at
+    # slow_hot. The diode also holds that follower's Vce to the level follower's.
     lines += [
         f"XQlevel vcc reference level 0 npn13G2 Nx={amp.follower_nx}",
         rppd("Rlevel", "level", "0", amp.pulldown_ohm),
         f"XQfollower follower level bias 0 npn13G2 Nx={amp.follower_nx}",
-        rppd("Rfollower", "vcc", "follower", amp.follower_load_ohm),
+        f"XQdiode vcc vcc follower 0 npn13G2 Nx={amp.follower_nx}",
         rppd("Rpulldown", "bias", "0", amp.pulldown_ohm),
         f"Cbias bias 0 {number(amp.decoupling_pf * 1e-12)}",
     ]
@@ -146,6 +150,7 @@ def bias_devices(design):
         "replica": ("replica_middle", "replica_0"),
         "level": ("vcc", "level"),
         "follower": ("follower", "bias"),
+        "diode": ("vcc", "follower"),
     }
 
 

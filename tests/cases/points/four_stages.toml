@@ -44,7 +44,6 @@ stages = 4
 iref_ma = 2.3
 replica_nx = 1
 follower_nx = 1
-follower_load_ohm = 2000.0
 pulldown_ohm = 2000.0
 decoupling_pf = 100.0
 vcas_drop_v = 1.35

@@ -220,7 +220,21 @@ The bench `ac` joins six extracted `twd_cell` stages with line sections, as the 
 
 The stage capacitances are the sizing tool's figures for the extracted cell at tt and the default code, at 50 GHz. `bocsizer summary` prints the line figures from the record.
 
-A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce, and two emitter followers drive the bias node from the replica's collector. VCAS is a source at VCC less 1.35 V. The replica's transistors and resistors are kit devices in the bench, and `twd_core` will hold them. The bias node's 100 pF decoupling and the 100 pF input coupling capacitors are ideal elements of the bench.
+A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce. Two emitter followers drive the bias node from the replica's collector, the node `reference`. VCAS is a source at VCC less 1.35 V.
+
+| Element | Device | Collector, or first end | Base | Emitter, or second end |
+|---|---|---|---|---|
+| IREF | current source, 1.5 mA | VCC | | `reference` |
+| replica cascode | npn13G2, Nx = 1 | `reference` | VCAS | `replica_middle` |
+| replica Q2 | npn13G2, Nx = 1 | `replica_middle` | `bias` | four R bank copies to ground |
+| level follower | npn13G2, Nx = 1 | VCC | `reference` | `level` |
+| level pull-down | rppd, 2 kohm | `level` | | ground |
+| bias follower | npn13G2, Nx = 1 | `follower` | `level` | `bias` |
+| collector diode | npn13G2, Nx = 1 | VCC | VCC | `follower` |
+| bias pull-down | rppd, 2 kohm | `bias` | | ground |
+| decoupling | capacitor, 100 pF | `bias` | | ground |
+
+The collector diode keeps the bias follower's collector from swinging, so that the loop through the replica, both followers and the decoupled bias node rings down after a kick (see the kick bench below). It also holds the bias follower's Vce to the level follower's. The replica's transistors and resistors are kit devices in the bench, and `twd_core` will hold them. IREF, the bias node's decoupling and the 100 pF input coupling capacitors are ideal elements of the bench.
 
 The bench starts the XSPICE chain at the code under test with `sle` high, runs one operating point and one sweep from 2 GHz to 300 GHz, and `python -m bocsizer.benches ac` prints the figures after the code readback.
 
@@ -235,11 +249,11 @@ The bench starts the XSPICE chain at the code under test with `sle` high, runs o
 | `q1_vce_min_v`, `q1_vce_max_v` | least and greatest resting Vce of Q1 |
 | `applied_ccode`, `applied_rcode` | the code that the gates apply |
 
-The run `signoff sim signoff/twdriver.toml ac agreement -j 6` on the extracted cells gave these figures with the 70 pH lines.
+The run `signoff sim signoff/twdriver.toml ac -j 2` on the extracted cells, with the 70 pH lines and the bias network above, gave these figures.
 
 | Corner | ccode, rcode | Gain | Bandwidth | Peaking | Power | Stage current | Q1 Vce |
 |---|---|---|---|---|---|---|---|
-| tt | 0, 0 | 13.34 dB | 150.6 GHz | 1.43 dB | 0.249 W | 5.49 mA | 1.40 V |
+| tt | 0, 0 | 13.33 dB | 150.6 GHz | 1.43 dB | 0.249 W | 5.49 mA | 1.40 V |
 | tt | 0, 31 | 14.59 dB | 131.5 GHz | 0.00 dB | 0.249 W | 5.50 mA | 1.40 V |
 | tt | 31, 0 | 13.34 dB | 146.9 GHz | 1.89 dB | 0.249 W | 5.49 mA | 1.40 V |
 | tt | 31, 31 | 14.59 dB | 130.1 GHz | 0.25 dB | 0.249 W | 5.50 mA | 1.40 V |
@@ -255,6 +269,43 @@ The run `signoff sim signoff/twdriver.toml ac agreement -j 6` on the extracted c
 The greatest peaking, 3.51 dB at fast_cold, lies near 115 GHz, above the bandwidth row and below the lines' 227 GHz cutoff. With the earlier 62.5 pH lines it was 2.90 dB there.
 
 The stages carry 3.59 to 3.69 times IREF rather than four times. The extracted cell adds about 0.9 ohm of emitter wiring and 1.6 ohm of ground return to each R bank, and the replica's copies of the R bank are schematic resistors without that wiring.
+
+## The kick bench
+
+The bench `kick` checks that the bias loop rings down. It is the ac bench's amplifier with both source inputs pulsed together, 0.1 V for 30 ps at 1 ns, so that only the common mode and the bias loop move. A transient runs to 40 ns at a 20 ps maximum step with KLU, and `python -m bocsizer.benches kick` reads the node `reference`, the replica's collector, where the loop swings most.
+
+| Figure | Meaning |
+|---|---|
+| `reference_early_mv`, `reference_middle_mv`, `reference_late_mv` | peak-to-peak swing of `reference` from 3 ns to 8 ns, 18 ns to 23 ns and 35 ns to 40 ns |
+| `decay` | the late swing over the middle one, and 0 when the late swing is under 2 uV, where the loop has settled |
+| `common_late_mv` | peak-to-peak swing of the outputs' common mode from 35 ns to 40 ns |
+| `bias_vce_min_v`, `bias_vce_max_v` | least and greatest resting Vce of the bias network's npn13G2, the collector diode included |
+| `applied_ccode`, `applied_rcode` | the code that the gates apply |
+
+The bench stops with an error when the kick moves `reference` by less than 1 mV from 3 ns to 8 ns, since it would then be reading a node that the loop does not move. The project's own rows hold its figures.
+
+| Row | Figure | Limit | Where |
+|---|---|---|---|
+| bias_decay | `decay` | at most 0.5 | every corner, `ccode` 0, `rcode` 0 and 31 |
+| bias_decay_mc | `decay` | at most 0.5 | tt with VCC 3.42 V and VDDD 1.08 V, the Monte Carlo's supplies, code 16, 16 |
+| bias_vce | `bias_vce_max_v` | at most 2.0 V | as bias_decay |
+| bias_vce_floor | `bias_vce_min_v` | at least 0.4 V | as bias_decay |
+
+The run `signoff sim signoff/twdriver.toml kick -j 4` gave these figures.
+
+| Corner | ccode, rcode | 3 to 8 ns | 18 to 23 ns | 35 to 40 ns | decay | Bias Vce |
+|---|---|---|---|---|---|---|
+| tt | 0, 0 | 14.86 mV | 0.0360 mV | 0.0047 mV | 0.131 | 0.85 V to 1.76 V |
+| tt | 0, 31 | 22.61 mV | 0.0359 mV | 0.0046 mV | 0.128 | 0.85 V to 1.78 V |
+| slow_hot | 0, 0 | 20.15 mV | 0.0387 mV | 0.0053 mV | 0.136 | 0.82 V to 1.64 V |
+| slow_hot | 0, 31 | 24.95 mV | 0.0389 mV | 0.0052 mV | 0.134 | 0.82 V to 1.66 V |
+| fast_cold | 0, 0 | 6.42 mV | 0.0297 mV | 0.0034 mV | 0.116 | 0.90 V to 1.87 V |
+| fast_cold | 0, 31 | 9.70 mV | 0.0302 mV | 0.0035 mV | 0.116 | 0.89 V to 1.90 V |
+| tt, 3.42 V | 16, 16 | 31.50 mV | 0.0364 mV | 0.0049 mV | 0.135 | 0.85 V to 1.59 V |
+
+The ring, at 2.0 GHz to 3.1 GHz, falls at least twofold a nanosecond at every point, and by 18 ns only a slow tail of a few tens of microvolts is left. The greatest bias Vce is the level follower's, and the collector diode holds the bias follower's within 6 mV of it. The least is the diode's own, its Vbe.
+
+The planted fault `undamped_bias` puts a 2 kohm rppd in place of the collector diode. The bias follower's collector then swings, and the loop holds an oscillation. In the run `signoff sim signoff/twdriver.toml kick -j 4` with that patch, `reference` swung 55.85 mV peak to peak at 1.94 GHz from 35 ns to 40 ns at slow_hot with `rcode` 31, and 89.45 mV at the Monte Carlo's supplies, where `decay` read 1.0015 and 0.999. The faults check runs it against bias_decay_mc, which takes one run.
 
 ## The sizing tool
 
@@ -372,7 +423,7 @@ These rules hold for every bench.
 
 ## Design notes
 
-Each step of a CI run is timed when it lands. The CI budget below gives the time of one run of each bench on one thread at each corner and how many runs a CI run makes of it. The times come from the run decks of the CI run of 6c886f8, which ngspice ran again one at a time on one otherwise idle core, and from `signoff sim signoff/twdriver.toml agreement -j 1` on the code of fe3acb9, pinned to one core, for the agreement bench. The faults check runs only the row that a fault names, in the patched copy, so a bench that a fault guards runs three more times for each such fault.
+Each step of a CI run is timed when it lands. The CI budget below gives the time of one run of each bench on one thread at each corner and how many runs a CI run makes of it. The times come from the run decks of the CI run of 6c886f8, which ngspice ran again one at a time on one otherwise idle core, from `signoff sim signoff/twdriver.toml agreement -j 1` on the code of fe3acb9, pinned to one core, for the agreement bench, and from the kick bench's run above, four runs at once on four cores, for the kick bench. The faults check runs only the row that a fault names, in the patched copy, so a bench that a fault guards runs three more times for each such fault.
 
 | Bench | tt | slow_hot | fast_cold | Runs in the spec check | Runs in the faults check |
 |---|---|---|---|---|---|
@@ -381,6 +432,7 @@ Each step of a CI run is timed when it lands. The CI budget below gives the time
 | agreement | 7.4 s of ngspice and 0.60 s of the tool | 83.4 s and 1.02 s | 99.3 s and 0.92 s | 3 | none |
 | scan | 109.0 s | 89.3 s | 113.4 s | 3 | 3, for `scan_reset_default` |
 | drive | 39.9 s | 40.4 s | 33.8 s | 3 | 3, for `weak_r4_driver` |
+| kick, a run at each of 2 codes, and the Monte Carlo's supplies at tt | 35 s to 49 s | 42 s to 48 s | 141 s to 274 s | 7 | 1, for `undamped_bias` |
 
 The whole CI run of fe3acb9 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1416 s and ended SIGNOFF OPEN. The tests took 256 s, the build with an externally managed python3 43 s, the spec check 700 s and the faults check 371 s. The run of 6c886f8 took 1593 s, with 236 s for the tests, 853 s for the spec check and 401 s for the faults check. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
 
