@@ -23,8 +23,8 @@ EARLY = (3e-9, 8e-9)
 MIDDLE = (18e-9, 23e-9)
 LATE = (35e-9, 40e-9)
 
-# Read a late swing under the floor as settled. The kick must leave at least the least early swing
-# on the reference node, or the bench is reading a node that the loop does not move.
+# Read a late swing under the floor, twice ngspice's vntol, as settled. The kick must leave at least
+# the least early swing on the reference node, or the bench is reading a node that the loop does not move.
 FLOOR_V = 2e-6
 EARLY_MIN_V = 1e-3
 WINDOW_SAMPLES_MIN = 100
