@@ -415,6 +415,7 @@ These rules hold for every bench.
 
 - Every bench reads the applied code back from the switch gates and prints no figure of what it measures when that code differs from the code under test. The C bank bench prints its decoder figures all the same, since they judge the gates themselves, as long as the chain latched the code under test.
 - ngspice ties every node named `gnd` to ground, even a subcircuit's port. Copies of `twd_rbank` cannot be stacked for that reason, so the bias replica uses its own copy of the R bank with a `bottom` port.
+- ngspice lowercases a `circbyline` line, and with it the path of the C bank bench's scan events, so the cbank runs fail with "cannot open file" when the project's path holds a capital letter. Clone the project into a path in lower case.
 - Signoff asks every deck at the specification's corners to use `{vdd}`. The C bank draws nothing from VCC, so the cbank deck holds a VCC source that feeds nothing and only states the corner's supply.
 
 - `vinpp` is the differential peak-to-peak voltage delivered to the amplifier's matched 2x50 ohm input. The source's open-circuit voltage is twice it. The R_LM bench prints the level that its source delivers into a matched dummy load as `rlm64.vin_vppd`.
@@ -434,7 +435,7 @@ Each step of a CI run is timed when it lands. The CI budget below gives the time
 | drive | 39.9 s | 40.4 s | 33.8 s | 3 | 3, for `weak_r4_driver` |
 | kick, a run at each of 2 codes, and the Monte Carlo's supplies at tt | 35 s to 49 s | 42 s to 48 s | 141 s to 274 s | 7 | 1, for `undamped_bias` |
 
-The whole CI run of fe3acb9 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1416 s and ended SIGNOFF OPEN. The tests took 256 s, the build with an externally managed python3 43 s, the spec check 700 s and the faults check 371 s. The run of 6c886f8 took 1593 s, with 236 s for the tests, 853 s for the spec check and 401 s for the faults check. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
+The whole CI run of 8eb0d03 on a clean clone, held to 2 cores by `taskset -c 0,1` with an empty HOME, took 1194 s and ended SIGNOFF OPEN. The tests took 198 s, the build with an externally managed python3 27 s, the spec check 683 s and the faults check 254 s. The kick runs in it took 28 s to 44 s at tt and slow_hot and 118 s and 239 s at fast_cold. The run of fe3acb9, before the kick bench, took 1416 s, with 256 s for the tests, 700 s for the spec check and 371 s for the faults check. The run of 6c886f8 took 1593 s, with 236 s for the tests, 853 s for the spec check and 401 s for the faults check. The run of ad42c25, whose C bank bench still ran the transient through the extracted decoder, took 2098 s, with 865 s for the spec check and 1005 s for the faults check. The spec check is now mostly the ac bench at slow_hot and fast_cold, the scan bench and the agreement bench, and concurrent runs on this machine slow one another. In the CI run of 6c886f8 the ac runs took 78 s to 114 s at slow_hot and fast_cold with two runs sharing the 2 cores.
 
 | Step | Measured |
 |---|---|
