@@ -27,6 +27,11 @@ def rbank_ports(design):
     return ["top", "gnd"] + [f"r{k}" for k in range(design.rbank.bits)]
 
 
+def gate_ports(design):
+    """The gate lines of both banks, g0 to g15 and then r0 up."""
+    return cbank_ports()[2:] + rbank_ports(design)[2:]
+
+
 def twd_cbank(design):
     lines = [header("twd_cbank", design), f".subckt twd_cbank {' '.join(cbank_ports())}"]
 
@@ -65,7 +70,7 @@ def twd_rbank(design):
 
 
 def cell_ports(design):
-    return ["inp", "inn", "outp", "outn", "vcas", "gnd"] + cbank_ports()[2:] + rbank_ports(design)[2:]
+    return ["inp", "inn", "outp", "outn", "vcas", "gnd"] + gate_ports(design)
 
 
 def twd_cell(design):

@@ -66,7 +66,7 @@ def point_row(design, ccode=0, rcode=31, vce=None):
     supply = 1.2
     bits = banks.line_levels(design, ccode, rcode)
     row = {"ccode": ccode, "rcode": rcode, "supply": supply}
-    gates = netlist.cbank_ports()[2:] + netlist.rbank_ports(design)[2:]
+    gates = netlist.gate_ports(design)
     row.update({f"gate_{g}": supply * bit for g, bit in zip(gates, bits)})
     vce = vce or {name: 1.5 for name in common.bias_devices(design)}
     row.update({f"vce_{name}": value for name, value in vce.items()})

@@ -144,14 +144,13 @@ def replica(design):
 
 
 def bias_devices(design):
-    """The bias network's npn13G2 by name, each with its collector and emitter nodes."""
-    return {
-        "replica_cascode": ("reference", "replica_middle"),
-        "replica": ("replica_middle", "replica_0"),
-        "level": ("vcc", "level"),
-        "follower": ("follower", "bias"),
-        "diode": ("vcc", "follower"),
-    }
+    """The bias network's npn13G2 by name, each with its collector and emitter nodes, as replica writes them."""
+    devices = {}
+    for line in replica(design):
+        words = line.split()
+        if words and words[0].startswith("XQ") and "npn13G2" in words:
+            devices[words[0][2:]] = (words[1], words[3])
+    return devices
 
 
 def gate_loads(design, present=None):

@@ -44,14 +44,14 @@ def deck(design):
 
 def point_columns(design):
     """Columns of the operating point file, in the order the deck writes them."""
-    gates = netlist.cbank_ports()[2:] + netlist.rbank_ports(design)[2:]
+    gates = netlist.gate_ports(design)
     return (["ccode", "rcode", "supply"] + [f"gate_{g}" for g in gates]
             + [f"vce_{name}" for name in bias_devices(design)])
 
 
 def analyses(design):
     """One transient from the operating point, whose first sample gives the code and the bias devices' Vce."""
-    gates = netlist.cbank_ports()[2:] + netlist.rbank_ports(design)[2:]
+    gates = netlist.gate_ports(design)
     devices = bias_devices(design)
     nodes = sorted({"reference", "bias", "out_p", "out_n", "vddd", "ccode_value", "rcode_value", *gates,
                     *[node for pair in devices.values() for node in pair]})
