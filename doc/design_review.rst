@@ -165,3 +165,7 @@ Faults found in the built amplifier
      - With 2 kohm in the bias follower's collector, the bias loop oscillated near 2 GHz at slow_hot and at minimum supplies.
      - A diode-connected npn13G2 replaces the resistor.
      - Built. bias_decay and bias_decay_mc are met, and the fault ``undamped_bias`` misses bias_decay_mc.
+   * - A-2
+     - At fast_cold, with the ac bench's terminations as ports, a common-mode resonance near the lines' cutoff takes mu below 1.
+     - None yet.
+     - Open. The stability row stands in ``signoff/pending``.

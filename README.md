@@ -113,7 +113,7 @@ A second run of the same deck times a code update. It starts at `ccode` 15 and `
 | `hold_BEFORE_AFTER_NAME_v` | each holding line's extreme in one update |
 | `update_settle_max_ns`, `settle_BEFORE_AFTER_NAME_ns` | the slowest settling time, and each line's |
 
-The project's rows decoder_update_hold (`hold_errors` at most 0) and decoder_update_coverage (at least 38) hold them. In the run `signoff sim signoff/twdriver.toml drive -j 3`, decoder_update_hold failed at every corner, and it stands in `signoff/pending`. In the update from 16 to 15, `g8`, which holds low, rose to 0.84 V at tt, 0.72 V at slow_hot and 1.13 V at fast_cold, where `g9` and `g10` left the band as well. The lines settled within 1.55 ns, 2.49 ns and 1.09 ns. The skew between the decoder's input buffers lets a thermometer output glitch while `c1` to `c4` change together, so the row waits for `twd_top`, whose control path is to decode ahead of the update latches. The update run steps at 10 ps, the coarsest step whose figures kept within 5 mV and 10 ps of a run at 5 ps at every corner, while the rise run keeps 5 ps.
+The project's rows decoder_update_hold (`hold_errors` at most 0) and decoder_update_coverage (at least 38) hold them. In the run `signoff sim signoff/twdriver.toml drive -j 3`, decoder_update_hold failed at every corner, and it stands in `signoff/pending`. In the update from 16 to 15, `g8`, which holds low, rose to 0.84 V at tt, 0.72 V at slow_hot and 1.13 V at fast_cold, where `g9` and `g10` left the band as well. The lines settled within 1.55 ns, 2.49 ns and 1.09 ns. These figures are for inputs that change together. Driven by `twd_scan`, whose update latches rise before they fall, the decoder passes through a false code, and `g8` to `g14` switch fully. The skew between the decoder's input buffers lets a thermometer output glitch while `c1` to `c4` change together, so the row waits for `twd_top`, whose control path is to decode ahead of the update latches. The update run steps at 10 ps, the coarsest step whose figures kept within 5 mV and 10 ps of a run at 5 ps at every corner, while the rise run keeps 5 ps.
 
 `tests/test_decoder.py` runs the same deck on the schematic at slow_hot, where `g0` rose in 581 ps. That is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises, and the test holds the ratio between 0.8 and 1.4. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
 
@@ -220,7 +220,7 @@ The bench `ac` joins six extracted `twd_cell` stages with line sections, as the 
 
 The stage capacitances are the sizing tool's figures for the extracted cell at tt and the default code, at 50 GHz. `bocsizer summary` prints the line figures from the record.
 
-A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce. Two emitter followers drive the bias node from the replica's collector, the node `reference`. VCAS is a source at VCC less 1.35 V.
+A beta-helper replica sets the bias node. IREF, 1.5 mA, feeds a replica half-stage of Nx = 1 devices whose emitter resistor is four copies of the R bank in series, on the same gates, so a stage of Nx = 4 carries four times IREF. The replica has its own cascode on VCAS, so that its Q2 sits at the stage's Vce. Two emitter followers drive the bias node from the replica's collector, the node `reference`. Each has an rppd pull-down on its emitter, and a diode-connected npn13G2 feeds the second one's collector. The table names every element of the network. VCAS is a source at VCC less 1.35 V.
 
 | Element | Device | Collector, or first end | Base | Emitter, or second end |
 |---|---|---|---|---|
@@ -353,7 +353,7 @@ The bench `agreement` runs the tool as a signoff command on the extracted `twd_c
 
 Before the tool modelled each R bank branch and took the emitter side as drawn, its bandwidth error at tt was 6.7 %.
 
-The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31. With the extracted cell, the tool as it then was read 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool now reads 29.3 fF and 11.8 fF, so its proposal would be 73.2 pH sections with 17.5 fF of padding, for a predicted worst bandwidth of 94.6 GHz against 92.7 GHz at the record's 70 pH, with six stages and the same IREF. Its usable R bank span is scales 0.8 to 1.1 of the record's, 9.6 ohm to 17.6 ohm. At fast_cold the report shows a negative input conductance of the stage at 50 GHz, down to -0.53 mS with `ccode` 31 and `rcode` 0, which capacitive degeneration gives the base. The stability bench, not written yet, will judge it. The whole report with the extracted netlist took 176 s of one thread on this machine at d4ca858, its device runs included. With the modal reduction and the device runs cached, it took 14.4 s on one core at 5df82b2, the median of three runs, and printed the same report as the code before it.
+The tool placed the lines. The record had 62.5 pH sections, sized from the schematic cell's 25 fF of input capacitance, and signoff measured a worst bandwidth of 84.4 GHz at slow_hot with `ccode` 0 and `rcode` 31. With the extracted cell, the tool as it then was read 28.0 fF of input capacitance and 11.8 fF of output capacitance at tt and the default code, so it proposed 70 pH sections with 16.2 fF of padding, six stages and the same IREF. The record now holds 70 pH. Signoff then measured 91.5 GHz there, so the bandwidth_stretch row of 90 GHz is met too, and the worst gain stayed at 12.04 dB. The greatest peaking rose from 2.90 dB to 3.51 dB at fast_cold. The tool now reads 29.3 fF and 11.8 fF, so its proposal would be 73.2 pH sections with 17.5 fF of padding, for a predicted worst bandwidth of 94.6 GHz against 92.7 GHz at the record's 70 pH, with six stages and the same IREF. Its usable R bank span is scales 0.8 to 1.1 of the record's, 9.6 ohm to 17.6 ohm. At fast_cold the report shows a negative input conductance of the stage at 50 GHz, down to -0.53 mS with `ccode` 31 and `rcode` 0, which capacitive degeneration gives the base. The amplifier misses the stability row at fast_cold, where a common-mode resonance near the lines' cutoff takes mu below 1, and the stab bench is not written yet. The whole report with the extracted netlist took 176 s of one thread on this machine at d4ca858, its device runs included. With the modal reduction and the device runs cached, it took 14.4 s on one core at 5df82b2, the median of three runs, and printed the same report as the code before it.
 
 The emitter path adds inductance that extraction leaves out. `bocsizer size --emitter-path` puts the record's `emitter_path_ph`, 28 pH, in series with each Q2 emitter and prints the worst bandwidth with and without it. With the extracted netlist, the worst bandwidth fell from 92.7 GHz to 62.6 GHz, at slow_hot with `ccode` 0 and `rcode` 31, where it was 95.2 GHz without the inductance. The gain did not move. Signoff's benches have no emitter inductance, so the option is off unless you ask for it.
 
