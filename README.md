@@ -113,7 +113,7 @@ A second run of the same deck times a code update. It starts at `ccode` 15 and `
 | `hold_BEFORE_AFTER_NAME_v` | each holding line's extreme in one update |
 | `update_settle_max_ns`, `settle_BEFORE_AFTER_NAME_ns` | the slowest settling time, and each line's |
 
-The project's rows decoder_update_hold (`hold_errors` at most 0) and decoder_update_coverage (at least 38) hold them. In the run `signoff sim signoff/twdriver.toml drive -j 3`, decoder_update_hold failed at every corner, and it stands in `signoff/pending`. In the update from 16 to 15, `g8`, which holds low, rose to 0.84 V at tt, 0.72 V at slow_hot and 1.13 V at fast_cold, where `g9` and `g10` left the band as well. The lines settled within 1.55 ns, 2.49 ns and 1.09 ns. These figures are for inputs that change together. Driven by `twd_scan`, whose update latches rise before they fall, the decoder passes through a false code, and `g8` to `g14` switch fully. The skew between the decoder's input buffers lets a thermometer output glitch while `c1` to `c4` change together, so the row waits for `twd_top`, whose control path is to decode ahead of the update latches. The update run steps at 10 ps, the coarsest step whose figures kept within 5 mV and 10 ps of a run at 5 ps at every corner, while the rise run keeps 5 ps.
+The project's rows decoder_update_hold (`hold_errors` at most 0) and decoder_update_coverage (at least 38) hold them. In the run `signoff sim signoff/twdriver.toml drive -j 3`, decoder_update_hold failed at every corner, and it stands in `signoff/pending`. In the update from 16 to 15, `g8`, which holds low, rose to 0.84 V at tt, 0.72 V at slow_hot and 1.13 V at fast_cold, where `g9` and `g10` left the band as well. The lines settled within 1.55 ns, 2.49 ns and 1.09 ns. The skew between the decoder's input buffers lets a thermometer output glitch while `c1` to `c4` change together. These figures are for inputs that change together. Driven by `twd_scan`, whose update latches rise before they fall, the decoder passes through a false code, and `g8` to `g14` switch fully. The row therefore waits for `twd_top`, whose control path is to decode ahead of the update latches. The update run steps at 10 ps, the coarsest step whose figures kept within 5 mV and 10 ps of a run at 5 ps at every corner, while the rise run keeps 5 ps.
 
 `tests/test_decoder.py` runs the same deck on the schematic at slow_hot, where `g0` rose in 581 ps. That is 1.18 times the hand figure C V / I of 494 ps, because the pmos current falls as the line rises, and the test holds the ratio between 0.8 and 1.4. The record's gate charge of 1.58 fF a micrometre and pmos current of 120.6 uA a micrometre are held to ngspice within 2 % by `tests/test_drivers.py`. The model gives less gate charge a micrometre to switches of several fingers (1.23 fF at 8 fingers), so the upper R bank lines carry some margin. The same test module runs the decoder schematic at slow_hot by operating points at its 16 inputs and compares all 21 outputs with the XSPICE decoder.
 
